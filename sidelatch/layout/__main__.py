@@ -1,0 +1,78 @@
+# =============================================================================
+# __main__.py    write layout/CELL.mag from layout/plans/CELL.py
+# =============================================================================
+
+import argparse
+import importlib.util
+import os
+import sys
+import tempfile
+import tomllib
+from pathlib import Path
+
+from sidelatch.layout.cell import PlanError
+from sidelatch.layout.magwrite import mag_text
+
+
+def load_template(path):
+    path = Path(path)
+    if not path.is_file():
+        raise PlanError(f"{path}: row template not found")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise PlanError(f"{path}: {error}") from None
+
+
+def load_plan(path):
+    path = Path(path)
+    if not path.is_file():
+        raise PlanError(f"{path}: cell plan not found")
+    spec = importlib.util.spec_from_file_location(f"plan_{path.stem}", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    if not hasattr(module, "build"):
+        raise PlanError(f"{path}: cell plan has no build(template)")
+    return module
+
+
+def build_cell(plan_path, template):
+    cell = load_plan(plan_path).build(template)
+    if cell.name != Path(plan_path).stem:
+        raise PlanError(f"{plan_path}: plan draws {cell.name}, not {Path(plan_path).stem}")
+    return cell.finish()
+
+
+def write_atomic(path, text):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
+    try:
+        with os.fdopen(handle, "w") as stream:
+            stream.write(text)
+        os.replace(temporary, path)
+    except BaseException:
+        os.unlink(temporary)
+        raise
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m sidelatch.layout")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--plans", default="layout/plans")
+    parser.add_argument("--template", default="template/hs_row.toml")
+    parser.add_argument("--out", default="layout")
+    args = parser.parse_args(argv)
+    try:
+        template = load_template(args.template)
+        texts = {name: mag_text(build_cell(Path(args.plans) / f"{name}.py", template)) for name in args.cells}
+    except PlanError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, text in texts.items():
+        write_atomic(Path(args.out) / f"{name}.mag", text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

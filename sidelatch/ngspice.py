@@ -1,0 +1,147 @@
+# =============================================================================
+# ngspice.py    batch ngspice sessions read by tagged lines
+# =============================================================================
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+TAG              = "SLPOINT"
+MAXIMUM_POINTS   = 2000
+DEFAULT_PDK_ROOT = "/opt/pdk"
+DEFAULT_KIT      = "sky130A"
+
+SPICE_INIT = """\
+* =============================================================================
+* .spiceinit    one-thread ngspice settings for a sidelatch run
+* =============================================================================
+set ngbehavior=hsa
+set ng_nomodcheck
+set num_threads=1
+"""
+
+FAILED_MEASURE = re.compile(r"^\s*meas(ure)?\b.*\bfailed\b", re.IGNORECASE)
+ERROR_LINE     = re.compile(r"^\s*error\b|\bfailed\b", re.IGNORECASE)
+INCLUDE_LINE   = re.compile(r"^\s*\.(lib|include|inc)\s+(\S+)", re.IGNORECASE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# Models
+# -----------------------------------------------------------------------------
+
+def model_file(kit=DEFAULT_KIT, pdk_root=None):
+    root = Path(pdk_root or os.environ.get("PDK_ROOT") or DEFAULT_PDK_ROOT)
+    path = root / kit / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not path.is_file():
+        raise SimulationError(f"model file {path} not found")
+    return path
+
+
+def model_line(corner, kit=DEFAULT_KIT, pdk_root=None):
+    return f".lib {model_file(kit, pdk_root)} {corner}"
+
+
+def check_included_files(deck, folder):
+    for line in deck.splitlines():
+        match = INCLUDE_LINE.match(line)
+        if match is None:
+            continue
+        path = Path(match.group(2).strip("'\""))
+        if not path.is_absolute():
+            path = Path(folder) / path
+        if not path.is_file():
+            raise SimulationError(f"file {path} named by the deck is missing")
+
+
+# -----------------------------------------------------------------------------
+# Session
+# -----------------------------------------------------------------------------
+
+def run(deck, folder, study, points, interval, ngspice="ngspice"):
+    """Run one batch session and return {(arc, point): value}."""
+    points = list(points)
+    if not points:
+        raise SimulationError("no points were asked for")
+    if len(points) > MAXIMUM_POINTS:
+        raise SimulationError(f"{len(points)} points asked for, the limit is {MAXIMUM_POINTS}")
+
+    folder = Path(folder)
+    check_included_files(deck, folder)
+    binary = shutil.which(ngspice)
+    if binary is None:
+        raise SimulationError(f"ngspice binary {ngspice!r} not found")
+
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICE_INIT)
+    (folder / "deck.sp").write_text(deck)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    result = subprocess.run([binary, "-b", "deck.sp"], cwd=folder, env=environment,
+                            capture_output=True, text=True)
+    (folder / "output.txt").write_text(result.stdout)
+    (folder / "errors.txt").write_text(result.stderr)
+
+    if result.returncode != 0:
+        last = " | ".join(result.stderr.strip().splitlines()[-3:])
+        raise SimulationError(f"ngspice exited with code {result.returncode} in {folder}: {last}")
+    return parse(result.stdout, result.stderr, study, points, interval)
+
+
+# -----------------------------------------------------------------------------
+# Tagged lines
+# -----------------------------------------------------------------------------
+
+def parse(output, errors, study, points, interval):
+    """Return one finite value inside interval for each (arc, point) asked for."""
+    wanted = list(points)
+    if len(set(wanted)) != len(wanted):
+        raise SimulationError("a point was asked for twice")
+    low, high = interval
+    lines = output.splitlines()
+
+    values = {}
+    for index, line in enumerate(lines):
+        if FAILED_MEASURE.search(line):
+            following = next((text.strip() for text in lines[index + 1:] if TAG in text), "no tagged line")
+            raise SimulationError(f"measure failed before '{following}': {line.strip()}")
+        if TAG not in line:
+            continue
+
+        fields = line.split()
+        if len(fields) != 6 or fields[0] != TAG:
+            raise SimulationError(f"garbled tagged line: {line.strip()!r}")
+        _, line_study, arc, point, status, text = fields
+        if line_study != study:
+            raise SimulationError(f"tagged line of study {line_study!r}, expected {study!r}")
+        key = (arc, point)
+        if key not in wanted:
+            raise SimulationError(f"point {arc} {point} was not asked for")
+        if key in values:
+            raise SimulationError(f"point {arc} {point} is repeated")
+        if status != "ok":
+            raise SimulationError(f"point {arc} {point} has status {status!r}")
+        try:
+            value = float(text)
+        except ValueError:
+            raise SimulationError(f"garbled value {text!r} at point {arc} {point}") from None
+        if not math.isfinite(value):
+            raise SimulationError(f"non-finite value {text} at point {arc} {point}")
+        if not low < value < high:
+            raise SimulationError(f"value {value:g} at point {arc} {point} is outside ({low:g}, {high:g})")
+        values[key] = value
+
+    for line in errors.splitlines():
+        if ERROR_LINE.search(line):
+            raise SimulationError(f"ngspice reported an error: {line.strip()}")
+
+    missing = [key for key in wanted if key not in values]
+    if missing:
+        names = ", ".join(f"{arc} {point}" for arc, point in missing[:5])
+        raise SimulationError(f"{len(missing)} points have no tagged line, first {names}")
+    return {key: values[key] for key in wanted}
