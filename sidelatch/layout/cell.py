@@ -121,13 +121,13 @@ class Cell:
         return self.strips[(row, round(x, 3))]
 
     def jumper(self, x):
-        """met1 from the n contacts to the p contacts of one column."""
+        """met1 from the upper n contact to the lower p contact of one column."""
         n_low, n_high = self.strip("n", x)
         p_low, p_high = self.strip("p", x)
-        y_n = n_low + rules.CONTACT / 2
-        y_p = p_high - rules.CONTACT / 2
-        self.mcon(x, y_n, m1_along="y")
-        self.mcon(x, y_p, m1_along="y")
+        y_n = n_high - rules.CONTACT / 2
+        y_p = p_low + rules.CONTACT / 2
+        self.mcon(x, y_n)
+        self.mcon(x, y_p)
         self.m1((x, y_n), (x, y_p))
 
     # -------------------------------------------------------------------------
