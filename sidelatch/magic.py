@@ -22,6 +22,10 @@ quit -noprompt
 """
 
 
+# Magic reports a damaged .mag in its log and still exits 0.
+READ_ERRORS = ("format error", "Unrecognized layer", "couldn't be read", "Creating new cell")
+
+
 class MagicError(RuntimeError):
     """Magic could not write a view."""
 
@@ -56,6 +60,9 @@ def write_views(cell, layout_dir, gds_dir, lef_dir):
         log = result.stdout + result.stderr
         if result.returncode != 0 or f"SIDELATCH_DONE {cell}" not in log:
             raise MagicError(f"{cell}: Magic failed (exit {result.returncode})\n{log[-2000:]}")
+        for complaint in READ_ERRORS:
+            if complaint in log:
+                raise MagicError(f"{cell}: Magic could not read {mag}: {complaint}")
         for path in (gds, lef):
             if not path.is_file() or path.stat().st_size == 0:
                 raise MagicError(f"{cell}: Magic wrote no {path.suffix} file")
@@ -71,8 +78,8 @@ def library_lef(cell_lefs):
     for text in cell_lefs:
         start = text.find("MACRO ")
         end = text.rfind("END LIBRARY")
-        if start < 0 or end < 0:
-            raise MagicError("a cell LEF has no MACRO or no END LIBRARY")
+        if start < 0 or end < start:
+            raise MagicError("a cell LEF has no MACRO or no END LIBRARY after it")
         header = header or text[:start]
         macros.append(text[start:end])
     return header + "".join(macros) + "END LIBRARY\n"

@@ -13,7 +13,6 @@ NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
 CELLS = ("si_clkbuf_4", "si_dlxtp_1")
 
-needs_xschem = pytest.mark.skipif(shutil.which("xschem") is None, reason="xschem is not installed")
 
 GOOD = """\
 .subckt si_clkbuf_4 A VGND VNB VPB VPWR X
@@ -21,6 +20,10 @@ MP_I1 n1 A VPWR VPB sky130_fd_pr__pfet_01v8 L=0.15 W=1.12 nf=1 m=1
 MN_I1 n1 A VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
 .ends
 """
+
+
+def test_xschem_is_installed():
+    assert shutil.which("xschem"), "xschem is not on PATH; the CDL cannot be written"
 
 
 def multiplier_totals(subcircuit):
@@ -45,7 +48,6 @@ def built():
     return {cell: cdl.build(cell) for cell in CELLS}
 
 
-@needs_xschem
 def test_clkbuf_4_ports_and_devices(built):
     subcircuit = cdl.check_netlist(built["si_clkbuf_4"], "si_clkbuf_4")
     assert subcircuit.ports == ("A", "VGND", "VNB", "VPB", "VPWR", "X")
@@ -54,7 +56,6 @@ def test_clkbuf_4_ports_and_devices(built):
     assert all(device.params["L"] == "0.15" for device in subcircuit.devices)
 
 
-@needs_xschem
 def test_dlxtp_1_ports_and_devices(built):
     subcircuit = cdl.check_netlist(built["si_dlxtp_1"], "si_dlxtp_1")
     assert subcircuit.ports == ("D", "GATE", "VGND", "VNB", "VPB", "VPWR", "Q")
@@ -64,7 +65,6 @@ def test_dlxtp_1_ports_and_devices(built):
     assert bulks == {(NFET, "VNB"), (PFET, "VPB")}
 
 
-@needs_xschem
 def test_regenerated_cdl_equals_committed(tmp_path, capsys):
     assert cdl.main([*CELLS, "--out", str(tmp_path)]) == 0
     for cell in CELLS:

@@ -14,14 +14,33 @@ from sidelatch.layout.cell import PlanError
 from sidelatch.layout.magwrite import mag_text
 
 
+REQUIRED = {"row": ("height", "site", "site_width"),
+            "nwell": ("bottom", "top", "overhang"),
+            "nsdm": ("bottom", "top"),
+            "psdm": ("bottom", "top")}
+RAILS = ("width", "vgnd_centre", "vpwr_centre")
+
+
 def load_template(path):
     path = Path(path)
     if not path.is_file():
         raise PlanError(f"{path}: row template not found")
     try:
-        return tomllib.loads(path.read_text())
+        template = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise PlanError(f"{path}: {error}") from None
+    wanted = dict(REQUIRED)
+    wanted.update({f"rails.{layer}": RAILS for layer in ("met1", "li1")})
+    for table, keys in wanted.items():
+        node = template
+        for part in table.split("."):
+            node = node.get(part) if isinstance(node, dict) else None
+        if not isinstance(node, dict):
+            raise PlanError(f"{path}: table [{table}] is missing")
+        for key in keys:
+            if not isinstance(node.get(key), (int, float, str)) or isinstance(node.get(key), bool):
+                raise PlanError(f"{path}: [{table}] has no {key}")
+    return template
 
 
 def load_plan(path):
@@ -50,6 +69,7 @@ def write_atomic(path, text):
     try:
         with os.fdopen(handle, "w") as stream:
             stream.write(text)
+        os.chmod(temporary, 0o644)
         os.replace(temporary, path)
     except BaseException:
         os.unlink(temporary)
@@ -66,7 +86,7 @@ def main(argv=None):
     try:
         template = load_template(args.template)
         texts = {name: mag_text(build_cell(Path(args.plans) / f"{name}.py", template)) for name in args.cells}
-    except PlanError as error:
+    except (PlanError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for name, text in texts.items():

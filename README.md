@@ -1,0 +1,58 @@
+# sidelatch
+
+sidelatch is an add-on cell library for the SKY130 process. Its cells drop into the rows of the kit's high-speed library sky130_fd_sc_hs (the sky130hs platform of OpenROAD-flow-scripts). The first release holds error-detecting flip-flops, a transition detector, a canary flip-flop, a sticky error accumulator, a transmission-gate latch family and clock buffers.
+
+Every cell starts as an xschem schematic on sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8 and a Magic layout drawn by the project's layout generator. All other views are built from these two sources.
+
+## 1. Cells
+
+The cells drawn so far are listed in the table below. The other cells of the first release stand in signoff/pending.
+
+| Cell | Function | Sites | Views |
+|---|---|---|---|
+| si_clkbuf_4 | Clock buffer, two inverter stages, drive 4 | 7 | schematic, layout, CDL, LEF |
+| si_dlxtp_1 | Positive transmission-gate latch with a local GATE buffer | 11 | schematic, layout, CDL, LEF |
+
+## 2. Commands
+
+Build the library views under build/ (layouts, CDL, GDS, LEF and the row template):
+
+    make
+
+Run the project's tests and then the sign-off:
+
+    make check
+
+`make update` copies the views built under build/ over the committed ones. `make study-clock-buffer` runs the clock buffer effort study and rewrites doc/studies/clock_buffer_effort.rst.
+
+## 3. Tools
+
+The project needs these tools on PATH, with the SKY130 kit in $PDK_ROOT (sky130A) and OpenROAD-flow-scripts in $FLOW_HOME:
+
+| Tool | Use |
+|---|---|
+| Magic 8.3 | GDS and LEF from the layouts |
+| xschem 3.4 | CDL from the schematics |
+| ngspice 45 | simulation of studies and benches |
+| KLayout (Python module klayout) | layout geometry in the generators and tests |
+| netgen | LVS inside signoff |
+| signoff | sign-off of the library, `signoff run signoff/sidelatch.toml` |
+
+Python 3.11 with the package in pyproject.toml is installed by `pip install -e ".[test]"`.
+
+## 4. Sign-off
+
+`make check` ends with `signoff run signoff/sidelatch.toml`. Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failed item is listed in signoff/pending with its reason, and the library is not signed off. The specification limits stand in signoff/sidelatch.limits.toml, a locked copy that is never edited here.
+
+## 5. Layout
+
+| Path | Content |
+|---|---|
+| xschem/ | schematics and symbols |
+| layout/plans/ | cell plans read by the layout generator |
+| layout/ | Magic layouts written by `python3 -m sidelatch.layout` |
+| cdl/, lef/ | CDL and LEF views |
+| template/hs_row.toml | hs row template written by `python3 -m sidelatch.template` |
+| sidelatch/ | Python package: generators, ngspice runner and studies |
+| doc/ | review table and studies |
+| tests/ | pytest tests, with their inputs in tests/cases/ |
