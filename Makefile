@@ -15,7 +15,7 @@ LIBLEF  := $(BUILD)/lef/sidelatch.lef
 
 LAYOUT_SOURCES := $(wildcard sidelatch/layout/*.py) template/hs_row.toml
 
-.PHONY: all views check test signoff update study-clock-buffer clean
+.PHONY: all views check test signoff update study-clock-buffer study-pulse-width clean
 
 # -----------------------------------------------------------------------------
 # Library views under build/
@@ -65,6 +65,9 @@ signoff: views
 
 study-clock-buffer:
 	$(PYTHON) -m sidelatch.studies.clock_buffer_effort -o doc/studies/clock_buffer_effort.rst
+
+study-pulse-width:
+	$(PYTHON) -m sidelatch.studies.pulse_width
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,301 @@
+.. =============================================================================
+.. design_review.rst    review findings, their fixes and covering tests
+.. =============================================================================
+
+Design Review Table
+===================
+
+1. Findings of the Plan Review
+------------------------------
+
+The plan of the library was reviewed before any design work, and its findings
+R1 to R11 are given in Design Review of the Architecture, section 2. The table
+below lists each finding with its failing case, its severity, the fix that the
+architecture carries and the test or run that covers it. Where the covering
+test belongs to a part that is not built yet, the row names the rows of
+signoff/pending that keep it open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 22 22 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - R1
+     - A generated .mag with only diffusion, poly, contacts, li and met1 gives
+       a GDS without nwell, and the pfet is lost in extraction. Implants grown
+       by Magic stop short of the cell edge and break nsdm.1 and psdm.1 beside
+       an hs cell. No areaid.sc is written.
+     - Blocks every cell.
+     - The layout generator draws nwell from the row template and writes the
+       properties MASKHINTS_NSDM, MASKHINTS_PSDM and MASKHINTS_STDCELL
+       (architecture section 4).
+     - tests/test_gds_layers.py checks nwell, nsdm, psdm and areaid.sc in the
+       GDS that Magic writes against template/hs_row.toml, and a layout
+       without the MASKHINTS properties must fail it. signoff's drc, lvs and
+       abutment checks run on si_clkbuf_4 and si_dlxtp_1.
+     - si_clkbuf_4 and si_dlxtp_1 pass the layer test and signoff's drc,
+       abutment, lvs, pex, lef and original checks.
+   * - R2
+     - The hs timing tables and ngspice disagree on the carry chain by about
+       the whole detection window at tt, and there is no hs Liberty at ss.
+       Block periods taken from OpenSTA can put late data after the window,
+       where no error is raised.
+     - Breaks the central proof.
+     - Periods are found in ngspice from one long-period run on the extracted
+       block, and the block rows are set at the typical corner (sections 8
+       and 10).
+     - The late-data bench, which also asserts that the carry-end register
+       stored the old value in the late run.
+     - Block not built yet. Pending as release:bench:late_data_error,
+       sidelatch:spec:late_data_sets_error and
+       sidelatch:spec:on_time_data_leaves_error_clear.
+   * - R3
+     - With the setup of si_canary_1 taken from its main flip-flop, data at
+       that setup is stored by the main flip-flop and missed by the canary,
+       which raises ERR in a legal operation.
+     - Breaks a cell and the proof.
+     - The setup of the cell is that of the canary path (main setup plus Td),
+       and the band Td is the warning window (section 3.5).
+     - signoff's arcs at setup and 30% short of it, and the window bench on
+       si_canary_1.
+     - Cell not built yet. Pending as release:cell:si_canary_1,
+       release:study:detection_window and sidelatch:arcs:\*/run.
+   * - R4
+     - The first budget, scaled to two cores, runs CI well past 60 minutes,
+       with characterisation the largest part.
+     - Every landing fails.
+     - The budget is set for two cores, with a 5 ps step, one model load per
+       session, rise and fall constraint edges in one transient, bracketed
+       searches and one run of the block bench (section 12).
+     - The measured stage times of each issue, and a CI run under two cores
+       before the block lands.
+     - The stage times of CI on all cores and on two cores (taskset -c 0,1)
+       are measured at each landing and reported with it, not in this file.
+       Characterisation and the block, the largest stages, are not built
+       yet.
+   * - R5
+     - The setup time of the latch grows with the load on Q, and the
+       constraint tables have no load axis, so static timing shows slack on
+       data that the latch loses.
+     - Silent timing failure.
+     - Constraints are characterised at the largest table load, and
+       max_capacitance on Q is set to that load (sections 3.2 and 6).
+     - The setup-against-load study, and a latch bench case at the largest
+       load.
+     - Neither is written yet, and constraint characterisation is a later
+       part. Pending as release:study:latch_sizing, whose row names the
+       setup-against-load sweep, and release:view:liberty. Section 2.2 shows the same load dependence for
+       storage.
+   * - R6
+     - The error network of three OR levels is slower than the data path
+       that it reports on.
+     - Breaks the proof.
+     - The error network is pipelined. Groups of four are OR-ed and
+       registered at the next edge before si_erracc_1 (section 10).
+     - OpenSTA on the routed block reports the error-network paths, and the
+       late-data bench.
+     - Block not built yet. Pending as sidelatch:routed and
+       release:bench:late_data_error.
+   * - R7
+     - A pulsed window after the rising edge ends before the data of a latch
+       that closes at the falling edge arrives, so si_tdet_1 never covers
+       the latch stage.
+     - A cell without a use.
+     - The window is the whole high phase, ERR is held through the low
+       phase, and the hold of the latch keeps early data out (section 3.4).
+     - The window bench on si_tdet_1, and the latch stage of the block in
+       the late-data bench.
+     - Cell and block not built yet. Pending as release:cell:si_tdet_1,
+       release:study:detection_window and release:bench:late_data_error.
+   * - R8
+     - ERR of si_edff and si_canary_1 moves only after a detection, which no
+       legal input sequence makes, so signoff cannot simulate its arcs. A
+       table of the latest rise read as the clear delay is wrong by about the
+       window.
+     - A permanent open item, or an unchecked table.
+     - cell_rise is the latest rise after a detection and cell_fall the
+       clear delay. signoff notes the arcs as not simulated, and the window
+       bench compares the tables with ngspice (section 7).
+     - The spec row error_arcs_match_simulation, and the earliest ERR rise
+       checked against the hold of the sampling register.
+     - Cells not built yet. Pending as
+       sidelatch:spec:error_arcs_match_simulation and
+       release:study:detection_window. Section 2.3 adds a rule for the
+       balance of ERR.
+   * - R9
+     - A two-stage path trimmed to balance at one load drifts far out of
+       balance at heavier loads.
+     - Misses the requirement on real loads.
+     - Output stages are balanced at load with a p to n ratio near 2.7 to
+       2.9, and the rule is measured at every table load (sections 3.1
+       and 8).
+     - The balance bench, which prints every arc and load.
+     - Bench not written yet. Pending as sidelatch:spec:rise_fall_balance.
+   * - R10
+     - In an ngspice control loop a failed measure keeps the old value of its
+       vector and ngspice still exits 0, so a bisection steps past the point
+       where Q stops switching.
+     - Silent wrong tables and study figures.
+     - One tagged line per point, and a failed, missing, repeated or
+       out-of-interval value stops the run (section 6).
+     - tests/test_ngspice.py runs a real ngspice deck with a forced failed
+       measure, and the runner sidelatch/ngspice.py must fail on it. The
+       same test on the characteriser belongs to a later part.
+     - Covered for the runner. The characteriser is pending as
+       release:view:liberty.
+   * - R11
+     - Steps of the first order of work did not fit three-hour issues, the
+       sizing studies came after the cells they size, and a clock-pin spread
+       over one cell passed at a vacuous 0%.
+     - Rework and false passes.
+     - Smaller steps, studies at schematic level before drawing, and spread
+       benches that print nothing until two drives exist (sections 8
+       and 13).
+     - The spread rows stay open until si_edff_2 and si_dlxtp_2 exist.
+     - Open as sidelatch:spec:dlxtp_gate_capacitance_spread and
+       sidelatch:spec:edff_clock_capacitance_spread.
+
+2. Cases of the Second Review
+-----------------------------
+
+A second reading of the architecture found the three cases in the table
+below. They were found by reading. Case 2 was then simulated on the schematic
+netlist of si_dlxtp_1, and cases 1 and 3 concern parts that are not built yet.
+For those parts the rule that they must follow when built is stated in this
+section until their own descriptions exist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 16 40
+
+   * - No.
+     - Case
+     - Severity
+     - Status
+   * - 1
+     - A sum bit stored in si_canary_1 can be wrong without setting the
+       sticky error (architecture sections 3.5 and 10).
+     - Silent wrong sum.
+     - Block and si_canary_1 not built yet. The rule is in section 2.1, and
+       the case is named in the pending row release:cell:si_canary_1.
+   * - 2
+     - No minimum pulse width is measured or written, though storage depends
+       on the load (sections 3.2, 3.3 and 6).
+     - Silent wrong storage.
+     - Holds for si_dlxtp_1 at schematic level (section 2.2). The
+       characteriser is not built yet, and the case is named in the pending
+       rows release:view:liberty and release:view:verilog.
+   * - 3
+     - ERR of si_edff cannot meet the 10% balance row with its delays as
+       defined (sections 7 and 8).
+     - A spec row that cannot pass.
+     - The arithmetic holds (section 2.3). si_edff and the balance bench are
+       not built yet, and the case is named in the pending row
+       sidelatch:spec:rise_fall_balance.
+
+2.1 Late Sum Bit under si_canary_1
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+si_canary_1 warns only when data arrives inside the band Td before the main
+setup time. Data that arrives after the main setup time is missed by both of
+its flip-flops, so the cell keeps the old value and ERR stays low. Take sum
+bit 7 in si_edff_4 with a 250 ps window and sum bit 6 in si_canary_1. The
+late period of the block is the arrival at bit 7 less 125 ps. With a6 = b6 the
+carry out of bit 6 does not depend on the carry into it, so bit 7 settles
+early while bit 6 follows the ripple from bit 0 and is the only late bit. The
+operand pairs of the full carry chain make bit 7 late as well and hide the
+case.
+
+The proof block must follow the rules below when it is built.
+
+1. Every sum bit that a late period can make late is stored in si_edff_4.
+2. si_canary_1 is placed in parallel on the same D as such a bit, as a
+   warning monitor, and not as its only register.
+3. The late-data bench drives, beside the full-carry pairs, an operand pair
+   with a6 = b6 and a carry rippling from bit 0 into bit 6, and checks that
+   the sticky error is set.
+
+2.2 Minimum Pulse Width of si_dlxtp_1
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With a heavy load on Q and GATE high for a short time, T1 closes while Q
+still shows the old value. The feedback inverter then drives X back to the
+old value, and neither the setup check nor the hold check sees it.
+
+The case was simulated on si_dlxtp_1 with the study pulse_width. Its deck
+takes the devices of cdl/si_dlxtp_1.cdl as model instances with the
+single-finger xschem diffusion defaults. D is set to the new value 1 ns before
+GATE rises, and GATE stays high for a width w measured between the 50% points
+of 100 ps edges. A pulse narrower than its edges is a triangle with the same
+50% points. Q is loaded with 5 fF and with 150 fF, the largest table load for
+drive 1 (architecture section 6). A value counts as stored when Q lies within
+10% of its rail 5 ns after the falling edge of GATE. Each run also requires
+that Q holds the old value just before GATE rises, and an undecided or missing
+point stops the study.
+
+The four cases are bisected together in one ngspice session to 1 ps between
+16 ps and 2064 ps, and the study replays the bisection of the session in
+Python and stops where the two disagree. One further run at w = 200 ps records
+X and Q at the falling edge of GATE (50%). Every figure below comes from the
+run identified in the next table.
+
+============  =============================================================
+item          value
+============  =============================================================
+command       ``python3 -m sidelatch.studies.pulse_width``
+commit        59a35d3
+corner        tt, 1.80 V, 25 C, combined sky130 models
+netlist       cdl/si_dlxtp_1.cdl (sha256 prefix 1f0d2c1af427)
+============  =============================================================
+
+The least GATE high width for each load and stored value is listed below,
+with the state of the latch at the end of a 200 ps pulse.
+
+===========  ============  ================  ===============  =============  =============  ===============
+Q load (fF)  stored value  widest lost (ps)  least kept (ps)  X at fall (V)  Q at fall (V)  after 200 ps
+===========  ============  ================  ===============  =============  =============  ===============
+5            1             77                78               0.04           1.44           new value
+5            0             126               127              1.56           0.90           new value
+150          1             684               685              0.01           0.09           old value
+150          0             903               904              1.59           1.76           old value
+===========  ============  ================  ===============  =============  =============  ===============
+
+The case holds for si_dlxtp_1. At 150 fF a 200 ps pulse leaves the old value
+for both data values. X has reached the new value when GATE falls, while Q
+still shows the old one, and the old value is restored. The least width at
+150 fF is 685 ps to store 1 and 904 ps to store 0, against 78 ps and 127 ps at
+5 fF. The GATE low width and the CLK widths of the flip-flops have not been
+simulated.
+
+The characteriser must follow the rules below when it is built.
+
+1. The least high and low widths of GATE (latches) and of CLK (flip-flops)
+   are measured at the largest table load, with correct storage of both data
+   values as the criterion.
+2. They are written as min_pulse_width in Liberty and as $width checks in the
+   Verilog models.
+
+2.3 Balance of ERR in si_edff
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+ERR cell_rise is the window close plus the propagation delay, and cell_fall
+is the clear delay, both from the rising edge of CLK. The case assumes
+Tw = 200 ps and 150 ps of propagation each way, which gives a rise of 350 ps
+and a fall of 150 ps. They differ by 200 ps, which is 80% of their mean of
+250 ps, and the arithmetic of the case is right. With equal propagation tp
+each way the share is Tw / (tp + Tw/2), which stays within 10% only for Tw
+below about 0.105 tp (16 ps at tp = 150 ps). The row therefore fails for
+every window of the 200 ps to 300 ps target, whatever the sizing.
+
+The balance bench must follow the rules below when it is built.
+
+1. ERR rise is measured from a change of D inside the window to ERR, and ERR
+   fall from the clearing rising edge of CLK.
+2. The 10% limit of balance.skew_pct is kept for that pair.
+3. The window-close table (ERR cell_rise from CLK) serves timing only, and is
+   checked by the window bench as in R8.
