@@ -4,13 +4,13 @@
 
 import argparse
 import math
-import subprocess
 import sys
 import time
 from dataclasses import dataclass
 from pathlib import Path
 
 from sidelatch import ngspice
+from sidelatch.studies.report import commit_name, table
 
 STUDY       = "clock_buffer_effort"
 COMMAND     = "python3 -m sidelatch.studies.clock_buffer_effort"
@@ -384,16 +384,6 @@ def fo4_failures(result):
     return failures
 
 
-def commit_name():
-    def git(*arguments):
-        return subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
-    head = git("rev-parse", "--short", "HEAD")
-    if head.returncode != 0:
-        return "no commit yet"
-    if git("status", "--porcelain").stdout.strip():
-        return f"uncommitted, base {head.stdout.strip()}"
-    return head.stdout.strip()
-
 
 # -----------------------------------------------------------------------------
 # Report
@@ -402,14 +392,6 @@ def commit_name():
 def ps(seconds):
     return f"{seconds * 1e12:.2f}"
 
-
-def table(header, rows):
-    cells = [header] + rows
-    widths = [max(len(row[i]) for row in cells) for i in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(text.ljust(width) for text, width in zip(header, widths)).rstrip(), rule]
-    lines += ["  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip() for row in rows]
-    return lines + [rule, ""]
 
 
 def section(number, title):

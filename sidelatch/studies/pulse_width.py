@@ -4,13 +4,13 @@
 
 import argparse
 import hashlib
-import subprocess
 import sys
 import time
 from dataclasses import dataclass
 from pathlib import Path
 
 from sidelatch import cdl, ngspice
+from sidelatch.studies.report import commit_name, table
 
 STUDY      = "pulse_width"
 COMMAND    = "python3 -m sidelatch.studies.pulse_width"
@@ -344,28 +344,10 @@ def run_study(netlist=NETLIST):
     return {"results": results, "digest": digest, "seconds": time.monotonic() - started}
 
 
-def commit_name():
-    def git(*arguments):
-        return subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
-    head = git("rev-parse", "--short", "HEAD")
-    if head.returncode != 0:
-        return "no commit yet"
-    if git("status", "--porcelain").stdout.strip():
-        return f"uncommitted changes on {head.stdout.strip()}"
-    return head.stdout.strip()
-
 
 # -----------------------------------------------------------------------------
 # Report
 # -----------------------------------------------------------------------------
-
-def table(header, rows):
-    cells = [header] + rows
-    widths = [max(len(row[i]) for row in cells) for i in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(text.ljust(width) for text, width in zip(header, widths)).rstrip(), rule]
-    lines += ["  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip() for row in rows]
-    return lines + [rule]
 
 
 def summary(outcome, commit):
