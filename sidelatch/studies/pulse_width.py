@@ -359,8 +359,7 @@ def summary(outcome, commit):
     lines = table(["Q load (fF)", "stored value", "widest lost (ps)", "least kept (ps)",
                    f"X at {PROBE_WIDTH} ps fall (V)", f"Q at {PROBE_WIDTH} ps fall (V)",
                    f"Q after {PROBE_WIDTH} ps"], rows)
-    lines += ["",
-              f"command   {COMMAND}",
+    lines += [f"command   {COMMAND}",
               f"commit    {commit}",
               f"netlist   cdl/{CELL}.cdl, sha256 {outcome['digest']}",
               f"corner    {CORNER}, {SUPPLY:.2f} V, {TEMPERATURE} C",
