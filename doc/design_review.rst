@@ -5,11 +5,11 @@
 Design Review Table
 ===================
 
-1. Findings of the Plan Review
-------------------------------
+1. Findings on the Architecture
+-------------------------------
 
-The plan of the library was reviewed before any design work, and its findings
-R1 to R11 are given in Design Review of the Architecture, section 2. The table
+Design Review of the Architecture, section 2, gives findings R1 to R11 on the
+architecture of the library, made before any design work. The table
 below lists each finding with its failing case, its severity, the fix that the
 architecture carries and the test or run that covers it. Where the covering
 test belongs to a part that is not built yet, the row names the rows of

@@ -107,6 +107,32 @@ def test_finger_past_limit_is_refused(cell, row, width):
 
 
 # -----------------------------------------------------------------------------
+# Contacts held away from the mid band
+# -----------------------------------------------------------------------------
+
+def test_p_contacts_stay_above_their_limit(cell):
+    cell.row("p", [(0.24, "VPWR", 2.26), (0.48, "A", 1.12), (0.72, "Y")])
+    assert cell.strip("p", 0.24)[0] >= 2.26
+    assert cell.strip("p", 0.72)[0] < 2.26
+
+
+def test_n_contacts_stay_below_their_limit(cell):
+    cell.row("n", [(0.24, "VGND", 0.80), (0.48, "A", 0.74), (0.72, "Y")])
+    assert cell.strip("n", 0.24)[1] <= 0.80
+    assert cell.strip("n", 0.72)[1] > 0.80
+
+
+def test_limit_that_leaves_no_room_is_refused(cell):
+    with pytest.raises(PlanError, match="no room for a contact"):
+        cell.row("p", [(0.24, "VPWR", 2.80), (0.48, "A", 1.12), (0.72, "Y")])
+
+
+def test_contact_entry_of_four_values_is_refused(cell):
+    with pytest.raises(PlanError, match="is not \\(x, net\\) or \\(x, net, limit\\)"):
+        cell.row("p", [(0.24, "VPWR", 2.26, 0), (0.48, "A", 1.12), (0.72, "Y")])
+
+
+# -----------------------------------------------------------------------------
 # Contacts and diffusion around a gate
 # -----------------------------------------------------------------------------
 

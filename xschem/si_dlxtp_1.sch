@@ -98,7 +98,7 @@ C {devices/iopin.sym} -120 -260 0 0 {name=p4 lab=VGND}
 C {devices/ipin.sym} 140 -220 0 0 {name=p5 lab=D}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -280 0 0 {name=MP_I3
 L=0.15
-W=0.64
+W=1.12
 nf=1
 mult=1
 model=pfet_01v8
@@ -127,7 +127,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 500 -80 1 0 {name=MP_T1
 L=0.15
-W=0.64
+W=0.72
 nf=1
 mult=1
 model=pfet_01v8
@@ -148,7 +148,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 800 -160 0 0 {name=MN_I4
 L=0.15
-W=0.42
+W=0.48
 nf=1
 mult=1
 model=nfet_01v8

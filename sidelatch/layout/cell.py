@@ -139,7 +139,8 @@ class Cell:
 
         items alternate contacts and gates, starting and ending on a contact.
         A contact is (x, net), with net None for a shared diffusion without
-        contact; a gate is (x, net, width). Diffusion reaches past each gate
+        contact, or (x, net, limit) to keep its contacts on the far side of
+        y = limit from the mid band; a gate is (x, net, width). Diffusion reaches past each gate
         to the far edge of its contacts, and past the end contacts by the
         contact enclosure.
         """
@@ -149,6 +150,9 @@ class Cell:
             raise PlanError(f"{self.name}: a row chain alternates contacts and gates, starting and ending on a contact")
         contacts = items[0::2]
         gates = items[1::2]
+        for contact in contacts:
+            if len(contact) not in (2, 3):
+                raise PlanError(f"{self.name}: contact entry {contact!r} is not (x, net) or (x, net, limit)")
         if contacts[0][1] is None or contacts[-1][1] is None:
             raise PlanError(f"{self.name}: a row chain must end on contacts")
         low, high = (rules.NFET_MIN_W, rules.NFET_MAX_W) if row == "n" else (rules.PFET_MIN_W, rules.PFET_MAX_W)
@@ -182,12 +186,18 @@ class Cell:
             self.devices.append({"row": row, "x": x_gate, "gate": net, "w": width,
                                  "source": contacts[index][1], "drain": contacts[index + 1][1]})
 
-        for index, (x, net) in enumerate(contacts):
+        for index, contact in enumerate(contacts):
+            x, net = contact[0], contact[1]
             if net is None:
                 continue
             neighbours = [spans[i] for i in (index - 1, index) if 0 <= i < len(spans)]
             bottom = max(s[0] for s in neighbours) + rules.DIFF_ENC_END
             top = min(s[1] for s in neighbours) - rules.DIFF_ENC_END
+            if len(contact) == 3:
+                if row == "p":
+                    bottom = max(bottom, contact[2])
+                else:
+                    top = min(top, contact[2])
             self._diff_contacts(row, net, x, bottom, top)
 
     def _diff_contacts(self, row, net, x, bottom, top):

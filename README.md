@@ -11,7 +11,7 @@ The cells drawn so far are listed in the table below. The other cells of the fir
 | Cell | Function | Sites | Views |
 |---|---|---|---|
 | si_clkbuf_4 | Clock buffer, two inverter stages, drive 4 | 7 | schematic, layout, CDL, LEF |
-| si_dlxtp_1 | Positive transmission-gate latch with a local GATE buffer | 11 | schematic, layout, CDL, LEF |
+| si_dlxtp_1 | Positive transmission-gate latch with a local GATE buffer | 12 | schematic, layout, CDL, LEF |
 
 ## 2. Commands
 
