@@ -248,9 +248,9 @@ run identified in the next table.
 item          value
 ============  =============================================================
 command       ``python3 -m sidelatch.studies.pulse_width``
-commit        59a35d3
+commit        a012c8c
 corner        tt, 1.80 V, 25 C, combined sky130 models
-netlist       cdl/si_dlxtp_1.cdl (sha256 prefix 1f0d2c1af427)
+netlist       cdl/si_dlxtp_1.cdl (sha256 prefix 1e6ef894d4a0)
 ============  =============================================================
 
 The least GATE high width for each load and stored value is listed below,
@@ -259,16 +259,16 @@ with the state of the latch at the end of a 200 ps pulse.
 ===========  ============  ================  ===============  =============  =============  ===============
 Q load (fF)  stored value  widest lost (ps)  least kept (ps)  X at fall (V)  Q at fall (V)  after 200 ps
 ===========  ============  ================  ===============  =============  =============  ===============
-5            1             77                78               0.04           1.44           new value
-5            0             126               127              1.56           0.90           new value
+5            1             78                79               0.04           1.42           new value
+5            0             103               104              1.68           0.41           new value
 150          1             684               685              0.01           0.09           old value
-150          0             903               904              1.59           1.76           old value
+150          0             762               763              1.72           1.73           old value
 ===========  ============  ================  ===============  =============  =============  ===============
 
 The case holds for si_dlxtp_1. At 150 fF a 200 ps pulse leaves the old value
 for both data values. X has reached the new value when GATE falls, while Q
 still shows the old one, and the old value is restored. The least width at
-150 fF is 685 ps to store 1 and 904 ps to store 0, against 78 ps and 127 ps at
+150 fF is 685 ps to store 1 and 763 ps to store 0, against 79 ps and 104 ps at
 5 fF. The GATE low width and the CLK widths of the flip-flops have not been
 simulated.
 
