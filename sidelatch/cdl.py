@@ -11,6 +11,8 @@ import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from sidelatch import files
+
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC_DIR = ROOT / "xschem"
 RCFILE = SCHEMATIC_DIR / "xschemrc"
@@ -261,14 +263,7 @@ def build(cell):
 
 def write_atomic(path, text):
     path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(prefix=f".{path.name}.", dir=path.parent)
-    try:
-        with os.fdopen(handle, "w") as stream:
-            stream.write(text)
-        os.replace(temporary, path)
-    except BaseException:
-        os.unlink(temporary)
-        raise
+    files.write_atomic(path, text)
 
 
 def main(argv=None):

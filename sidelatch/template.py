@@ -6,13 +6,14 @@ import argparse
 import os
 import re
 import sys
-import tempfile
 from collections import Counter
 from dataclasses import dataclass, field
 from decimal import Decimal
 from pathlib import Path
 
 import klayout.db as db
+
+from sidelatch import files
 
 # -----------------------------------------------------------------------------
 # Kit files and layers
@@ -813,15 +814,7 @@ def write_atomic(path, text):
     path = Path(path)
     if not path.parent.is_dir():
         raise TemplateError(f"{path.parent}: output folder not found")
-    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".tmp")
-    try:
-        with os.fdopen(handle, "w", newline="\n") as stream:
-            stream.write(text)
-        os.replace(temporary, path)
-    except BaseException:
-        if os.path.exists(temporary):
-            os.unlink(temporary)
-        raise
+    files.write_atomic(path, text)
 
 
 def main(argv=None):

@@ -4,11 +4,11 @@
 
 import argparse
 import importlib.util
-import os
 import sys
-import tempfile
 import tomllib
 from pathlib import Path
+
+from sidelatch import files
 
 from sidelatch.layout.cell import PlanError
 from sidelatch.layout.magwrite import mag_text
@@ -65,15 +65,7 @@ def build_cell(plan_path, template):
 def write_atomic(path, text):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
-    try:
-        with os.fdopen(handle, "w") as stream:
-            stream.write(text)
-        os.chmod(temporary, 0o644)
-        os.replace(temporary, path)
-    except BaseException:
-        os.unlink(temporary)
-        raise
+    files.write_atomic(path, text)
 
 
 def main(argv=None):
