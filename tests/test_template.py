@@ -217,3 +217,29 @@ def test_committed_template(tmp_path):
     output = tmp_path / "hs_row.toml"
     assert template.main(["-o", str(output)]) == 0
     assert output.read_bytes() == COMMITTED.read_bytes()
+
+
+# -----------------------------------------------------------------------------
+# Committed template against the figures read from sky130_fd_sc_hs__inv_1
+# -----------------------------------------------------------------------------
+
+# Read from the LEF and GDS of sky130_fd_sc_hs__inv_1 (architecture section 4),
+# a second source for the values that the generator takes from all cells.
+INV_1 = {
+    ("row", "height"): 3.33, ("row", "site_width"): 0.48,
+    ("tracks", "met1_pitch"): 0.37, ("tracks", "met1_offset"): 0.185,
+    ("tracks", "li1_pitch"): 0.48, ("tracks", "li1_offset"): 0.24,
+    ("nwell", "bottom"): 1.66, ("nwell", "top"): 3.52, ("nwell", "overhang"): 0.19,
+    ("nsdm", "bottom"): -0.19, ("nsdm", "top"): 1.66,
+    ("psdm", "bottom"): 1.66, ("psdm", "top"): 3.52,
+}
+
+
+def test_template_agrees_with_inv_1():
+    data = tomllib.loads(COMMITTED.read_text())
+    for (table, key), value in INV_1.items():
+        assert data[table][key] == pytest.approx(value, abs=1e-9), f"[{table}] {key}"
+    for layer, width in (("met1", 0.49), ("li1", 0.17)):
+        rail = data["rails"][layer]
+        assert (rail["width"], rail["vgnd_centre"], rail["vpwr_centre"]) == pytest.approx((width, 0.0, 3.33))
+    assert data["row"]["site"] == "unit" and data["pins"]["layer"] == "li1"
