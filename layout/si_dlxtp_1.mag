@@ -162,7 +162,7 @@ rect 639 48 669 74
 rect 775 48 805 74
 rect 971 48 1001 74
 rect 81 158 111 183
-rect 177 158 207 263
+rect 177 158 207 279
 rect 373 158 403 251
 rect 503 158 533 183
 rect 639 158 669 189
@@ -188,21 +188,21 @@ rect 81 249 111 424
 rect 775 249 805 508
 rect 361 251 415 267
 rect 913 257 1001 267
-rect 165 263 219 279
 rect 361 267 371 301
 rect 405 267 415 317
 rect 913 267 929 301
 rect 963 267 1001 301
-rect 165 279 175 313
-rect 209 279 219 329
+rect 165 279 219 295
 rect 535 285 639 315
 rect 639 285 669 508
+rect 165 295 175 329
+rect 209 295 219 345
 rect 361 301 405 317
 rect 913 301 1001 311
 rect 971 311 1001 368
-rect 165 313 209 329
 rect 373 317 403 368
-rect 177 329 207 424
+rect 165 329 209 345
+rect 177 345 207 424
 rect 485 357 551 367
 rect 485 367 501 401
 rect 535 367 551 401
@@ -222,7 +222,7 @@ rect 637 199 671 233
 rect 773 199 807 233
 rect 371 267 405 301
 rect 929 267 963 301
-rect 175 279 209 313
+rect 175 295 209 329
 rect 501 367 535 401
 << locali >>
 rect 0 -17 31 17
@@ -262,6 +262,7 @@ rect 79 183 113 199
 rect 501 183 535 199
 rect 637 183 671 199
 rect 773 183 807 199
+rect 113 199 134 233
 rect 253 199 501 233
 rect 569 199 637 233
 rect 807 199 1013 233
@@ -270,13 +271,13 @@ rect 501 233 535 249
 rect 569 233 603 367
 rect 637 233 671 249
 rect 773 233 807 249
-rect 355 267 371 301
+rect 343 267 371 301
 rect 405 267 421 301
 rect 913 267 929 301
 rect 963 267 979 301
-rect 159 279 175 313
-rect 209 279 225 313
-rect 175 313 209 367
+rect 159 295 175 329
+rect 209 295 225 329
+rect 175 329 209 367
 rect 501 351 535 367
 rect 69 367 501 401
 rect 535 367 603 401

@@ -23,13 +23,17 @@ OUTPUT = [(4.69, "S"), (4.93, "x", "x", 0.48, 1.12), (5.15, "Q")]
 T1, X, T2, FB, I5 = 2.59, 2.93, 3.27, 3.61, 3.95
 I4, I4_PAD, Q = 4.93, 4.73, 5.15
 
+# The input pads reach out to a spot where an mcon and its met1 clear the
+# met1 jumpers beside them, so that a router can land on GATE and D.
+GATE_ACCESS, D_ACCESS = 0.585, 1.80
+
 # -----------------------------------------------------------------------------
 # Mid-band levels (li1 and poly contact centres)
 # -----------------------------------------------------------------------------
 
 LOW   = 1.08                    # gp bus, GATE, transmission-gate n pads, Q bus
 MID   = 1.42                    # D pad, x feed on met1
-GPAD  = 1.48                    # gn pad of the GATE buffer
+GPAD  = 1.56                    # gn pad of the GATE buffer
 HIGH  = 1.92                    # gn bus and the p pad of T1
 CROSS = (1.425, 1.575)          # poly crossing from the n gate of T1 to the p gate of T2
 
@@ -60,6 +64,7 @@ def build(template):
     cell.gate(0.48, bottom, top)
     cell.gate(0.96, bottom, top)
     cell.poly_contact(0.48, LOW)
+    cell.rect("li", 0.48, LOW - 0.085, GATE_ACCESS + 0.085, LOW + 0.085)
     cell.pin("GATE", 0.395, LOW - 0.165, 0.565, LOW + 0.165, "input")
     cell.poly_contact(0.96, GPAD, li_along="x")
     cell.jumper(0.26)
@@ -73,6 +78,7 @@ def build(template):
     # input inverter
     cell.gate(1.94, bottom, top)
     cell.poly_contact(1.94, MID, li_along="x")
+    cell.rect("li", D_ACCESS - 0.085, MID - 0.085, 1.94, MID + 0.085)
     cell.pin("D", 1.775, MID - 0.085, 2.105, MID + 0.085, "input")
     cell.jumper(2.18)
 
