@@ -10,6 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from sidelatch import ngspice
+from sidelatch.layout import rules
 from sidelatch.studies.report import commit_name, table
 
 STUDY       = "clock_buffer_effort"
@@ -25,7 +26,7 @@ DEFAULT_DOC = ROOT / "doc" / "studies" / f"{STUDY}.rst"
 CORNER         = "tt"
 SUPPLY         = 1.80
 TEMPERATURE    = 25
-LENGTH         = 0.15
+LENGTH         = rules.GATE_LENGTH
 DIFFUSION      = 0.29
 
 UNIT_NFET      = 0.42
@@ -47,8 +48,8 @@ STOP           = 2.4e-9
 # -----------------------------------------------------------------------------
 
 OUTPUT_FINGERS  = 4
-NFET_FINGER     = (0.42, 0.74)
-PFET_FINGER     = (0.42, 1.12)
+NFET_FINGER     = (rules.NFET_MIN_W, rules.NFET_MAX_W)
+PFET_FINGER     = (rules.PFET_MIN_W, rules.PFET_MAX_W)
 GRID            = 0.01
 MAXIMUM_FINGERS = 4
 RATIO_TOLERANCE = 0.05
