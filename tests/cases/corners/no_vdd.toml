@@ -1,0 +1,10 @@
+# =============================================================================
+# no_vdd.toml    limits file whose corner lacks its supply
+# =============================================================================
+
+kind = "cells"
+
+[[corner]]
+name    = "tt_025C_1v80"
+process = "tt"
+temp    = 25
