@@ -74,8 +74,11 @@ signoff/pending that keep it open.
        searches and one run of the block bench (section 12).
      - The measured stage times of each issue, and a CI run under two cores
        before the block lands.
-     - The stage times of CI on all cores and on two cores (taskset -c 0,1)
-       are measured at each landing and reported with it, not in this file.
+     - .ci/run prints the number of cores it runs on and the time of each
+       stage on every run, in its own log. A run under two cores
+       (taskset -c 0,1 bash .ci/run) is made only by the session that
+       lands a change, and its stage times are given in that landing's
+       closing note. No file of the project records stage times.
        Characterisation and the block, the largest stages, are not built
        yet.
    * - R5
