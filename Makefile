@@ -3,7 +3,8 @@
 # =============================================================================
 
 PYTHON  ?= python3
-CELLS   := si_clkbuf_4 si_dlxtp_1
+CELLS   := $(shell $(PYTHON) -m sidelatch.cells)
+$(if $(strip $(CELLS)),,$(error no library cells read from signoff/sidelatch.toml))
 CONFIG  := signoff/sidelatch.toml
 
 BUILD   := build
@@ -32,7 +33,7 @@ $(BUILD)/template/hs_row.toml: sidelatch/template.py
 $(BUILD)/layout/%.mag: layout/plans/%.py $(LAYOUT_SOURCES)
 	$(PYTHON) -m sidelatch.layout $* --out $(BUILD)/layout
 
-$(BUILD)/cdl/%.cdl: xschem/%.sch xschem/%.sym sidelatch/cdl.py
+$(BUILD)/cdl/%.cdl: xschem/%.sch xschem/%.sym layout/plans/%.py sidelatch/cdl.py
 	$(PYTHON) -m sidelatch.cdl $* --out $(BUILD)/cdl
 
 $(BUILD)/gds/%.gds $(BUILD)/lef/%.lef: $(BUILD)/layout/%.mag sidelatch/magic.py

@@ -12,21 +12,19 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from sidelatch import files
+from sidelatch.layout.__main__ import load_plan
+from sidelatch.layout.cell import PlanError
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC_DIR = ROOT / "xschem"
 RCFILE = SCHEMATIC_DIR / "xschemrc"
+PLAN_DIR = ROOT / "layout" / "plans"
 DEFAULT_OUT = ROOT / "cdl"
 
 KIT_ROOT = "/opt/pdk"
 KIT_NAME = "sky130A"
 MODELS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
 TIMEOUT = 120
-
-PORTS = {
-    "si_clkbuf_4": ("A", "VGND", "VNB", "VPB", "VPWR", "X"),
-    "si_dlxtp_1": ("D", "GATE", "VGND", "VNB", "VPB", "VPWR", "Q"),
-}
 
 RULE = "* " + "=" * 77
 
@@ -55,6 +53,31 @@ class Subcircuit:
     name: str
     ports: tuple
     devices: list
+
+
+# -----------------------------------------------------------------------------
+# Port order of the cell plan
+# -----------------------------------------------------------------------------
+
+def plan_ports(cell, plans=None):
+    """PORTS of layout/plans/CELL.py, the order of the Magic port numbers."""
+    path = Path(plans if plans is not None else PLAN_DIR) / f"{cell}.py"
+    try:
+        plan = load_plan(path)
+    except PlanError as error:
+        raise CdlError(f"port order of {cell}: {error}") from None
+    ports = getattr(plan, "PORTS", None)
+    if ports is None:
+        raise CdlError(f"port order of {cell}: {path}: cell plan has no PORTS")
+    if not isinstance(ports, (list, tuple)) or not ports:
+        raise CdlError(f"port order of {cell}: {path}: PORTS is not a list of port names")
+    for name in ports:
+        if not isinstance(name, str) or not name or name.split() != [name]:
+            raise CdlError(f"port order of {cell}: {path}: PORTS holds {name!r}, not a port name")
+    repeated = sorted({name for name in ports if ports.count(name) > 1})
+    if repeated:
+        raise CdlError(f"port order of {cell}: {path}: PORTS names {', '.join(repeated)} twice")
+    return tuple(ports)
 
 
 # -----------------------------------------------------------------------------
@@ -111,8 +134,8 @@ def parse_device(number, line):
     return Device(tokens[0], *tokens[1:5], model, params)
 
 
-def check_netlist(text, cell, ports=None):
-    expected = tuple(ports) if ports is not None else PORTS[cell]
+def check_netlist(text, cell, ports):
+    expected = tuple(ports)
     found = []
     current = None
     closed = 0
@@ -198,11 +221,6 @@ def xschem_command(xschem, cell, outdir):
 
 
 def run_xschem(cell, workdir):
-    schematic = SCHEMATIC_DIR / f"{cell}.sch"
-    if not schematic.is_file():
-        raise CdlError(f"schematic not found: {schematic.relative_to(ROOT)}")
-    if cell not in PORTS:
-        raise CdlError(f"no port list for cell {cell}")
     xschem = shutil.which("xschem")
     if xschem is None:
         raise CdlError("xschem not found on PATH")
@@ -254,10 +272,15 @@ def normalise(text, cell, paths=()):
 
 
 def build(cell):
+    schematic = SCHEMATIC_DIR / f"{cell}.sch"
+    if not schematic.is_file():
+        raise CdlError(f"schematic not found: {schematic.relative_to(ROOT)}")
+    ports = plan_ports(cell)
+
     with tempfile.TemporaryDirectory(prefix="sidelatch-cdl-") as workdir:
         raw = run_xschem(cell, Path(workdir))
         text = normalise(raw, cell, paths=(str(ROOT), workdir, os.environ.get("HOME", "")))
-    check_netlist(text, cell)
+    check_netlist(text, cell, ports)
     return text
 
 

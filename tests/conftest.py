@@ -1,24 +1,22 @@
 # =============================================================================
-# conftest.py    library cells of the Makefile and their built views
+# conftest.py    library cells and their built views
 # =============================================================================
 
 import os
-import re
 from pathlib import Path
 
 import pytest
+
+from sidelatch import cells
 
 ROOT = Path(__file__).parent.parent
 
 
 def library_cells():
-    """Cells of the Makefile line CELLS, or of a CELLS given to make."""
+    """Cells of [library] cells in signoff/sidelatch.toml, or of a CELLS given to make."""
     if os.environ.get("CELLS", "").split():
         return os.environ["CELLS"].split()
-    match = re.search(r"^CELLS\s*:=(.*)$", (ROOT / "Makefile").read_text(), re.M)
-    if match is None or not match.group(1).split():
-        raise RuntimeError("Makefile has no CELLS := line")
-    return match.group(1).split()
+    return cells.library_cells()
 
 
 def pytest_generate_tests(metafunc):
@@ -30,7 +28,7 @@ def gds_of(cell):
     """build/gds/CELL.gds, failing the calling test when it cannot be read."""
     plan = ROOT / "layout" / "plans" / f"{cell}.py"
     if not plan.is_file():
-        pytest.fail(f"{cell} is in the Makefile CELLS but has no plan {plan.relative_to(ROOT)}", pytrace=False)
+        pytest.fail(f"{cell} is a library cell but has no plan {plan.relative_to(ROOT)}", pytrace=False)
     gds = ROOT / "build" / "gds" / f"{cell}.gds"
     if not gds.is_file():
         pytest.fail(f"{gds.relative_to(ROOT)} not found: run make views", pytrace=False)
