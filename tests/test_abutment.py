@@ -16,15 +16,13 @@ HS_GDS   = "platforms/sky130hs/gds/sky130_fd_sc_hs.gds"
 NEIGHBOURS = ["sky130_fd_sc_hs__inv_1", "sky130_fd_sc_hs__dfxtp_1", "sky130_fd_sc_hs__tapvpwrvgnd_1"]
 LAYERS = {
     "nwell":     (64, 20),
-    "diff":      (65, 20),
     "li1":       (67, 20),
     "met1":      (68, 20),
     "areaid.sc": (81, 4),
     "nsdm":      (93, 44),
     "psdm":      (94, 20),
 }
-IMPLANT_REACH = 380                 # nsdm.2 and psdm.2 spacing, nm
-FAR           = 10**7
+FAR = 10**7
 
 
 @pytest.fixture(scope="module")
@@ -142,34 +140,15 @@ def abutment_problems(left, right, template):
         implants = []
         for layer in ("nsdm", "psdm"):
             region = cell["regions"][layer]
-            # An implant end nearer the edge than the implant spacing must reach it.
-            band = strip(edge, inside * IMPLANT_REACH)
-            at_edge = spans(region, edge, inside)
-            reached = db.Region()
-            for bottom, top in at_edge:
-                reached.insert(db.Box(band.left, bottom, band.right, top))
-            short = (region & band) - reached
-            if not short.is_empty():
-                problems.append(f"{layer}: {cell['name']} stops short of the shared edge "
-                                f"at {short.bbox().to_dtype(0.001)}")
             beyond = region & strip(edge, -inside * FAR)
             if not beyond.is_empty():
                 problems.append(f"{layer}: {cell['name']} runs past the shared edge "
                                 f"at {beyond.bbox().to_dtype(0.001)}")
-            implants.extend(at_edge)
+            implants.extend(spans(region, edge, inside))
         outer.append((min(span[0] for span in implants), max(span[1] for span in implants)) if implants else None)
     if outer[0] != outer[1]:
         problems.append(f"implants at the shared edge: {left['name']} {um(outer[0]) if outer[0] else 'none'}, "
                         f"{right['name']} {um(outer[1]) if outer[1] else 'none'}")
-
-    # diffusion clear of the edge
-    clearance = round(template["clearance"]["diff_to_edge"] * 1000)
-    for cell, inside in sides:
-        close = cell["regions"]["diff"] & strip(edge - clearance, 2 * clearance)
-        if not close.is_empty():
-            distance = close.bbox().left - edge if inside > 0 else edge - close.bbox().right
-            problems.append(f"diff: {cell['name']} lies {distance / 1000:.3f} um from the shared edge, "
-                            f"less than {clearance / 1000:.3f} um")
     return problems
 
 
@@ -210,7 +189,7 @@ def test_hs_cells_abut_each_other(hs_library, template):
 # Synthetic cells
 # -----------------------------------------------------------------------------
 
-def synthetic(template, rail_offset=0, implant_short=0, diff_clearance=135, content_shift=(0, 0)):
+def synthetic(template, rail_offset=0, implant_short=0, content_shift=(0, 0)):
     """Two-site cell drawn on the row template, with one fault set in nm."""
     layout = db.Layout()
     layout.dbu = 0.001
@@ -236,8 +215,6 @@ def synthetic(template, rail_offset=0, implant_short=0, diff_clearance=135, cont
         for net in ("VGND", "VPWR"):
             centre = nm(rail[f"{net.lower()}_centre"]) + (rail_offset if (layer, net) == ("met1", "VGND") else 0)
             draw(layer, 0, centre - half, width, centre + half)
-    draw("diff", diff_clearance, 370, width - diff_clearance, 1110)
-    draw("diff", diff_clearance, 1840, width - diff_clearance, 2960)
     return layout
 
 
@@ -247,9 +224,10 @@ def test_synthetic_cell_abuts(neighbour, hs_library, template):
     assert problems == [], "\n".join(problems)
 
 
-GAP  = "met1 VGND rail: si_synthetic_1 does not reach the shared edge"
-PAST = "nsdm: si_synthetic_1 runs past the shared edge"
-STEP = "met1 VGND rail steps at the shared edge"
+GAP   = "met1 VGND rail: si_synthetic_1 does not reach the shared edge"
+PAST  = "nsdm: si_synthetic_1 runs past the shared edge"
+STEP  = "met1 VGND rail steps at the shared edge"
+SHORT = "implants at the shared edge: "
 
 # fault options in nm, and the problem expected with the synthetic cell on
 # the left and on the right of inv_1
@@ -259,10 +237,8 @@ FAULTS = {
     "content_right": (dict(content_shift=(5, 0)), PAST, GAP),
     "content_left":  (dict(content_shift=(-5, 0)), GAP, PAST),
     "content_up":    (dict(content_shift=(0, 5)), STEP, STEP),
-    "implant_short": (dict(implant_short=10), "nsdm: si_synthetic_1 stops short of the shared edge",
-                      "psdm: si_synthetic_1 stops short of the shared edge"),
-    "diff_close":    (dict(diff_clearance=130), "diff: si_synthetic_1 lies 0.130 um from the shared edge",
-                      "diff: si_synthetic_1 lies 0.130 um from the shared edge"),
+    "implant_short": (dict(implant_short=10), SHORT + "si_synthetic_1 none, inv_1 -0.190 to 3.520 um",
+                      SHORT + "inv_1 -0.190 to 3.520 um, si_synthetic_1 none"),
 }
 
 

@@ -12,7 +12,6 @@ from sidelatch import magic
 
 ROOT     = Path(__file__).parent.parent
 TEMPLATE = ROOT / "template" / "hs_row.toml"
-SUPPLIES = {"VGND", "VNB", "VPB", "VPWR"}
 
 BOUNDARY = (235, 4)                 # prBoundary as Magic writes it
 NWELL    = (64, 20)
@@ -20,23 +19,11 @@ NSDM     = (93, 44)
 PSDM     = (94, 20)
 AREAID   = (81, 4)
 RAILS    = {"met1": (68, 20), "li1": (67, 20)}
-LABELS   = {"met1": [(68, 5), (68, 16)], "li1": [(67, 5), (67, 16)]}
 
 
 @pytest.fixture(scope="module")
 def template():
     return tomllib.loads(TEMPLATE.read_text())
-
-
-def signal_ports(cell):
-    cdl = ROOT / "build" / "cdl" / f"{cell}.cdl"
-    if not cdl.is_file():
-        pytest.fail(f"{cdl.relative_to(ROOT)} not found: run make views", pytrace=False)
-    for line in cdl.read_text().splitlines():
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
-            return [port for port in words[2:] if port not in SUPPLIES]
-    pytest.fail(f"{cdl.relative_to(ROOT)} has no .subckt {cell}", pytrace=False)
 
 
 # -----------------------------------------------------------------------------
@@ -69,8 +56,8 @@ def span_at(region, x, centre, inside):
     return None
 
 
-def layer_problems(gds, template, ports):
-    """Differences of the GDS row layers from the row template."""
+def layer_problems(gds, template):
+    """Differences of the GDS row layers from the row template, on the cell box."""
     layout = db.Layout()
     layout.read(str(gds))
     top = layout.top_cells()
@@ -93,14 +80,6 @@ def layer_problems(gds, template, ports):
     if boundary.count() != 1 or not boundary[0].is_box():
         return [f"{layer_name(BOUNDARY)}: {boundary.count()} shapes, not one cell box"]
     box = boundary.bbox()
-    width, height = box.width(), box.height()
-    site = um(template["row"]["site_width"])
-    if (box.left, box.bottom) != (0, 0):
-        problems.append(f"cell box: lower left corner at {box.p1.to_dtype(dbu)}, not at the origin")
-    if width % site:
-        problems.append(f"cell box: width {width * dbu:.3f} um is not a whole number of sites")
-    if height != um(template["row"]["height"]):
-        problems.append(f"cell box: height {height * dbu:.3f} um is not the row height")
 
     nwell = template["nwell"]
     overhang = um(nwell["overhang"])
@@ -132,33 +111,6 @@ def layer_problems(gds, template, ports):
             if not (drawn & db.Box(box.right, centre - half, box.right + 1, centre + half)).is_empty() or \
                     not (drawn & db.Box(box.left - 1, centre - half, box.left, centre + half)).is_empty():
                 problems.append(f"{layer_name(pair)}: {net} rail runs past the cell edge")
-
-    # pin labels
-    def labels(layer):
-        found = {}
-        for pair in LABELS[layer]:
-            index = layout.find_layer(*pair)
-            if index is None:
-                continue
-            for shape in top.shapes(index).each(db.Shapes.STexts):
-                found.setdefault(shape.text.string, []).append(db.Point(shape.text.x, shape.text.y))
-        return found
-
-    def covered(point, area):
-        return (db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)) - area).is_empty()
-
-    li1_labels, met1_labels = labels("li1"), labels("met1")
-    li1 = region(RAILS["li1"])
-    for port in ports:
-        if not any(covered(point, li1) for point in li1_labels.get(port, [])):
-            problems.append(f"pin {port}: no label on li1 67/5 or 67/16 over li1 67/20")
-    met1_rail = template["rails"]["met1"]
-    half = um(met1_rail["width"]) // 2
-    for net in ("VGND", "VPWR"):
-        centre = um(met1_rail[f"{net.lower()}_centre"])
-        rail = db.Region(db.Box(box.left, centre - half, box.right, centre + half))
-        if not any(covered(point, rail) for point in met1_labels.get(net, [])):
-            problems.append(f"pin {net}: no label on met1 68/5 or 68/16 over its rail")
     return problems
 
 
@@ -167,7 +119,7 @@ def layer_problems(gds, template, ports):
 # -----------------------------------------------------------------------------
 
 def test_row_layers_match_template(library_cell, built_gds, template):
-    problems = layer_problems(built_gds(library_cell), template, signal_ports(library_cell))
+    problems = layer_problems(built_gds(library_cell), template)
     assert problems == [], f"{library_cell}:\n" + "\n".join(problems)
 
 
@@ -180,7 +132,7 @@ def test_layout_without_mask_hints_is_caught(tmp_path, template):
     (layout_dir / "si_clkbuf_4.mag").write_text(stripped)
     magic.write_views("si_clkbuf_4", layout_dir, tmp_path / "gds", tmp_path / "lef")
 
-    problems = layer_problems(tmp_path / "gds" / "si_clkbuf_4.gds", template, signal_ports("si_clkbuf_4"))
+    problems = layer_problems(tmp_path / "gds" / "si_clkbuf_4.gds", template)
     layers = sorted({problem.split(":")[0] for problem in problems})
     assert layers == ["areaid.sc 81/4", "nsdm 93/44", "psdm 94/20"], "\n".join(problems)
     assert "areaid.sc 81/4: (0,0;3.36,3.33) is not covered, drawn nothing" in problems

@@ -7,6 +7,11 @@ from dataclasses import dataclass, field
 from sidelatch.layout import rules
 from sidelatch.layout.rules import units
 
+# Diffusion edges of sky130_fd_sc_hs__inv_1, diff 65/20 in
+# $FLOW_HOME/platforms/sky130hs/gds/sky130_fd_sc_hs.gds
+N_DIFF_BOTTOM   = 0.37      # lower edge of the n diffusion
+P_DIFF_TOP      = 2.96      # upper edge of the p diffusion
+
 
 class PlanError(ValueError):
     """A cell plan that cannot be drawn."""
@@ -47,12 +52,12 @@ class Cell:
     @property
     def n_bottom(self):
         """Lower edge of every n diffusion."""
-        return 0.37
+        return N_DIFF_BOTTOM
 
     @property
     def p_top(self):
         """Upper edge of every p diffusion."""
-        return 2.96
+        return P_DIFF_TOP
 
     # -------------------------------------------------------------------------
     # Raw shapes

@@ -11,16 +11,12 @@ GRID            = 0.005     # manufacturing grid, and one unit of a .mag at mags
 # -----------------------------------------------------------------------------
 
 GATE_LENGTH     = 0.15      # poly.1a, L of nfet_01v8 and pfet_01v8
-GATE_PITCH      = 0.48      # one site, room for a diffusion contact between gates
 NFET_MIN_W      = 0.42
 NFET_MAX_W      = 0.74      # finger limit of the hs template
 PFET_MIN_W      = 0.42
 PFET_MAX_W      = 1.12
 DIFF_PAST_GATE  = 0.25      # poly.7, source and drain extension
 POLY_ENDCAP     = 0.13      # poly.8
-POLY_SPACE      = 0.21      # poly.2
-POLY_TO_DIFF    = 0.075     # poly.4
-DIFF_SPACE      = 0.27      # difftap.3
 
 # -----------------------------------------------------------------------------
 # Contacts
@@ -33,9 +29,7 @@ DIFF_ENC_END    = 0.06      # licon.5c, two opposite sides
 LICON_TO_GATE   = 0.055     # licon.11
 POLY_ENC        = 0.05      # licon.8
 POLY_ENC_END    = 0.08      # licon.8a, two opposite sides
-POLY_LICON_TO_DIFF = 0.19   # licon.14
 LI_ENC_END      = 0.08      # li.5, two opposite sides
-MCON_SPACE      = 0.19      # ct.2
 M1_ENC          = 0.03      # m1.4
 M1_ENC_END      = 0.06      # m1.5, two opposite sides
 
@@ -44,16 +38,8 @@ M1_ENC_END      = 0.06      # m1.5, two opposite sides
 # -----------------------------------------------------------------------------
 
 LI_WIDTH        = 0.17      # li.1
-LI_SPACE        = 0.17      # li.3
 M1_WIDTH        = 0.14      # m1.1
 M1_SPACE        = 0.14      # m1.2
-
-# -----------------------------------------------------------------------------
-# Wells
-# -----------------------------------------------------------------------------
-
-NWELL_ENC_PDIFF = 0.18      # difftap.8
-NWELL_TO_NDIFF  = 0.34      # difftap.9
 
 
 def units(value_um):
