@@ -73,7 +73,7 @@ def write_views(cell, layout_dir, gds_dir, lef_dir):
                 raise MagicError(f"{cell}: Magic wrote no {path.suffix} file")
         Path(gds_dir).mkdir(parents=True, exist_ok=True)
         Path(lef_dir).mkdir(parents=True, exist_ok=True)
-        shutil.copy(gds, Path(gds_dir) / gds.name)
+        files.write_atomic(Path(gds_dir) / gds.name, gds.read_bytes())
         files.write_atomic(Path(lef_dir) / lef.name, CELL_GENERATOR.format(cell=cell) + lef.read_text())
 
 
