@@ -230,50 +230,19 @@ With a heavy load on Q and GATE high for a short time, T1 closes while Q
 still shows the old value. The feedback inverter then drives X back to the
 old value, and neither the setup check nor the hold check sees it.
 
-The case was simulated on si_dlxtp_1 with the study pulse_width. Its deck
-takes the devices of cdl/si_dlxtp_1.cdl as model instances with the
-single-finger xschem diffusion defaults. D is set to the new value 1 ns before
-GATE rises, and GATE stays high for a width w measured between the 50% points
-of 100 ps edges. A pulse narrower than its edges is a triangle with the same
-50% points. Q is loaded with 5 fF and with 150 fF, the largest table load for
-drive 1 (architecture section 6). A value counts as stored when Q lies within
-10% of its rail 5 ns after the falling edge of GATE. Each run also requires
-that Q holds the old value just before GATE rises, and an undecided or missing
-point stops the study.
-
-The four cases are bisected together in one ngspice session to 1 ps between
-16 ps and 2064 ps, and the study replays the bisection of the session in
-Python and stops where the two disagree. One further run at w = 200 ps records
-X and Q at the falling edge of GATE (50%). Every figure below comes from the
-run identified in the next table.
-
-============  =============================================================
-item          value
-============  =============================================================
-command       ``python3 -m sidelatch.studies.pulse_width``
-commit        a012c8c
-corner        tt, 1.80 V, 25 C, combined sky130 models
-netlist       cdl/si_dlxtp_1.cdl (sha256 prefix 1e6ef894d4a0)
-============  =============================================================
-
-The least GATE high width for each load and stored value is listed below,
-with the state of the latch at the end of a 200 ps pulse.
-
-===========  ============  ================  ===============  =============  =============  ===============
-Q load (fF)  stored value  widest lost (ps)  least kept (ps)  X at fall (V)  Q at fall (V)  after 200 ps
-===========  ============  ================  ===============  =============  =============  ===============
-5            1             78                79               0.04           1.42           new value
-5            0             103               104              1.68           0.41           new value
-150          1             684               685              0.01           0.09           old value
-150          0             762               763              1.72           1.73           old value
-===========  ============  ================  ===============  =============  =============  ===============
+The case was simulated on the schematic netlist of si_dlxtp_1 with the study
+pulse_width. It bisects the least GATE high width that stores each data value
+with 5 fF and with 150 fF on Q, the largest table load for drive 1
+(architecture section 6). ``make study-pulse-width`` writes the method of the
+study, the run that made its figures and the least widths to
+doc/studies/pulse_width.rst, and the figures are not repeated here.
 
 The case holds for si_dlxtp_1. At 150 fF a 200 ps pulse leaves the old value
 for both data values. X has reached the new value when GATE falls, while Q
 still shows the old one, and the old value is restored. The least width at
-150 fF is 685 ps to store 1 and 763 ps to store 0, against 79 ps and 104 ps at
-5 fF. The GATE low width and the CLK widths of the flip-flops have not been
-simulated.
+150 fF is several times that at 5 fF for both data values (section 2 of
+doc/studies/pulse_width.rst). The GATE low width and the CLK widths of the
+flip-flops have not been simulated.
 
 The characteriser must follow the rules below when it is built.
 

@@ -11,7 +11,7 @@ from pathlib import Path
 
 from sidelatch import corners, ngspice
 from sidelatch.layout import rules
-from sidelatch.studies.report import commit_name, table
+from sidelatch.studies.report import banner, commit_name, section, table, write_report
 
 STUDY       = "clock_buffer_effort"
 COMMAND     = "python3 -m sidelatch.studies.clock_buffer_effort"
@@ -415,11 +415,6 @@ def ps(seconds):
 
 
 
-def section(number, title):
-    heading = f"{number}. {title}"
-    return [heading, "-" * len(heading), ""]
-
-
 def report(result, commit):
     unit = result["efforts"][UNIT_PFET]
     balanced = result["efforts"].get(result["balanced_pfet"])
@@ -428,13 +423,8 @@ def report(result, commit):
     rho = result["rho"]
     corner = result["corner"]
     actual = OUTPUT_STAGE.width / first.width
-    rule = "=" * 77
 
-    lines = [
-        ".. " + rule,
-        f".. {STUDY}.rst    inverter effort fit and si_clkbuf_4 sizing",
-        ".. " + rule,
-        "",
+    lines = banner(f"{STUDY}.rst", "inverter effort fit and si_clkbuf_4 sizing") + [
         "Clock Buffer Effort Study",
         "=========================",
         "",
@@ -596,8 +586,7 @@ def main(arguments=None):
         return 1
 
     if options.output:
-        options.output.parent.mkdir(parents=True, exist_ok=True)
-        options.output.write_text(report(result, commit))
+        write_report(options.output, report(result, commit))
         print(f"wrote {options.output}")
     return 0
 

@@ -9,24 +9,20 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from sidelatch import cdl, ngspice
-from sidelatch.studies.report import commit_name, table
+from sidelatch import cdl, corners, ngspice
+from sidelatch.studies.report import banner, commit_name, paragraph, section, table, write_report
 
-STUDY      = "pulse_width"
-COMMAND    = "python3 -m sidelatch.studies.pulse_width"
-ROOT       = Path(__file__).resolve().parents[2]
-RUN_FOLDER = ROOT / "build" / "studies" / STUDY
-CELL       = "si_dlxtp_1"
-NETLIST    = ROOT / "cdl" / f"{CELL}.cdl"
+STUDY       = "pulse_width"
+COMMAND     = "python3 -m sidelatch.studies.pulse_width"
+ROOT        = Path(__file__).resolve().parents[2]
+RUN_FOLDER  = ROOT / "build" / "studies" / STUDY
+DEFAULT_DOC = ROOT / "doc" / "studies" / f"{STUDY}.rst"
+CELL        = "si_dlxtp_1"
+NETLIST     = ROOT / "cdl" / f"{CELL}.cdl"
 
 # -----------------------------------------------------------------------------
-# Corner, stimulus and search (times in ps)
+# Stimulus and search (times in ps)
 # -----------------------------------------------------------------------------
-
-CORNER        = "tt"
-SUPPLY        = 1.80
-TEMPERATURE   = 25
-DIFFUSION     = 0.29
 
 LOADS         = (5, 150)
 VALUES        = (1, 0)
@@ -95,11 +91,11 @@ def bisect(stores, low, high, resolution):
 # Storage judgement
 # -----------------------------------------------------------------------------
 
-def rail(value, supply=SUPPLY):
+def rail(value, supply):
     return supply if value else 0.0
 
 
-def judge(voltage, value, supply=SUPPLY):
+def judge(voltage, value, supply):
     """True where Q shows value, False where it shows the other value."""
     margin = RAIL_SHARE * supply
     if abs(voltage - rail(value, supply)) <= margin:
@@ -152,30 +148,29 @@ def session_points(cases=CASES):
 
 def transistor_lines(text, cell=CELL):
     """Subcircuit of the CDL with each M device written as a model instance."""
-    subcircuit = cdl.check_netlist(text, cell)
+    subcircuit = cdl.check_netlist(text, cell, cdl.plan_ports(cell))
     lines = [f".subckt {subcircuit.name} {' '.join(subcircuit.ports)}"]
     for device in subcircuit.devices:
         width = float(device.params["W"])
         length = device.params["L"]
         multiplier = device.multiplier
+        areas = " ".join(f"{name}={value:.4g}" for name, value in corners.diffusion(width).items())
         lines.append(
             f"X{device.name} {device.drain} {device.gate} {device.source} {device.bulk} {device.model}"
-            f" l={length} w={width:g} nf=1 ad={DIFFUSION * width:.4g} as={DIFFUSION * width:.4g}"
-            f" pd={2 * (width + DIFFUSION):.4g} ps={2 * (width + DIFFUSION):.4g}"
-            f" nrd={DIFFUSION / width:.4g} nrs={DIFFUSION / width:.4g} mult={multiplier} m={multiplier}")
+            f" l={length} w={width:g} nf=1 {areas} mult={multiplier} m={multiplier}")
     lines.append(".ends")
     return lines
 
 
-def gate_source(case):
+def gate_source(case, supply):
     # Pulses narrower than the edge are triangles, so the width stays the 50% to 50% time.
     width = f"width_{case.name}"
     peak_start = f"{GATE_RISE}+min({width},{EDGE})/2"
     peak_end = f"{peak_start}+max({width}-{EDGE},0.001)"
-    level = f"{SUPPLY}*min(1,0.5+{width}/{2 * EDGE})"
-    corners = [
-        ("0", f"{SUPPLY}"),
-        (f"{FIRST_FALL - EDGE / 2:g}", f"{SUPPLY}"),
+    level = f"{supply:g}*min(1,0.5+{width}/{2 * EDGE})"
+    points = [
+        ("0", f"{supply:g}"),
+        (f"{FIRST_FALL - EDGE / 2:g}", f"{supply:g}"),
         (f"{FIRST_FALL + EDGE / 2:g}", "0"),
         (f"{GATE_RISE - EDGE / 2:g}", "0"),
         (f"{{({peak_start})*1e-12}}", f"{{{level}}}"),
@@ -183,13 +178,13 @@ def gate_source(case):
         (f"{{({GATE_RISE}+{width}+{EDGE / 2:g})*1e-12}}", "0"),
     ]
     pairs = " ".join(f"{moment if moment.startswith('{') else moment + 'p'} {voltage}"
-                     for moment, voltage in corners)
+                     for moment, voltage in points)
     return f"vgate_{case.name} gate_{case.name} 0 pwl({pairs})"
 
 
-def data_source(case):
+def data_source(case, supply):
     change = GATE_RISE - DATA_LEAD
-    old, new = rail(case.old), rail(case.value)
+    old, new = rail(case.old, supply), rail(case.value, supply)
     return (f"vd_{case.name} d_{case.name} 0 pwl(0 {old:g} {change - EDGE / 2:g}p {old:g}"
             f" {change + EDGE / 2:g}p {new:g})")
 
@@ -219,7 +214,7 @@ def run_block(run, cases, widths):
     return lines
 
 
-def bisection_block(step, cases):
+def bisection_block(step, cases, supply):
     # The session bisects by itself, because ngspice cannot ask Python for the next width.
     lines = [f"* bisection step {step}"]
     for case in cases:
@@ -229,7 +224,7 @@ def bisection_block(step, cases):
     lines += run_block(str(step), cases, {case: f"$middle_{case.name}" for case in cases})
     for case in cases:
         name = case.name
-        bound = (1 - RAIL_SHARE) * SUPPLY if case.value else RAIL_SHARE * SUPPLY
+        bound = (1 - RAIL_SHARE) * supply if case.value else RAIL_SHARE * supply
         test = "gt" if case.value else "lt"
         lines += [f"if after_{name} {test} {bound:.4g}",
                   f"  set kept_{name} = $middle_{name}",
@@ -243,25 +238,26 @@ def stop_time():
     return GATE_RISE + HIGH + EDGE + CHECK_DELAY
 
 
-def deck(netlist_text, cases=CASES):
+def deck(subcircuit, corner, cases=CASES):
+    """Session deck over the subcircuit lines of the cell at one corner."""
     rule = "* " + "=" * 77
     lines = [
         f"* {CELL} least GATE high width",
         rule,
         f"* deck.sp    generated by {COMMAND}",
         rule,
-        ngspice.model_line(CORNER),
-        f".temp {TEMPERATURE}",
+        ngspice.model_line(corner.process),
+        f".temp {corner.temperature:g}",
         *(f".param width_{case.name}={HIGH}" for case in cases),
         "",
-        *transistor_lines(netlist_text),
+        *subcircuit,
         "",
-        f"vpwr vpwr 0 {SUPPLY}",
+        f"vpwr vpwr 0 {corner.supply:g}",
         "vgnd vgnd 0 0",
     ]
     for case in cases:
         name = case.name
-        lines += [data_source(case), gate_source(case),
+        lines += [data_source(case, corner.supply), gate_source(case, corner.supply),
                   f"x_{name} d_{name} gate_{name} vgnd vgnd vpwr vpwr q_{name} {CELL}",
                   f"cload_{name} q_{name} 0 {case.load}f"]
 
@@ -272,7 +268,7 @@ def deck(netlist_text, cases=CASES):
     for case in cases:
         lines += [f"set lost_{case.name} = {LOW}", f"set kept_{case.name} = {HIGH}"]
     for step in range(1, bisection_steps(LOW, HIGH, RESOLUTION) + 1):
-        lines += bisection_block(step, cases)
+        lines += bisection_block(step, cases, corner.supply)
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -291,7 +287,7 @@ class Result:
     probe_output: float
 
 
-def analyse(values, case, runs):
+def analyse(values, case, runs, supply):
     """Replay the session's bisection and check each run of one case."""
     recorded = {}
     for run in runs:
@@ -301,8 +297,8 @@ def analyse(values, case, runs):
         before = values[(f"before_{case.name}", run)]
         after = values[(f"after_{case.name}", run)]
         try:
-            held = judge(before, case.old)
-            stored = judge(after, case.value)
+            held = judge(before, case.old, supply)
+            stored = judge(after, case.value, supply)
         except UndecidedError as error:
             raise UndecidedError(f"{case.name} at {int(width)} ps: {error}") from None
         if not held:
@@ -323,7 +319,10 @@ def analyse(values, case, runs):
         requested.append(width)
         return by_width[width]
 
-    lost, kept = bisect(stores, LOW, HIGH, RESOLUTION)
+    try:
+        lost, kept = bisect(stores, LOW, HIGH, RESOLUTION)
+    except BracketError as error:
+        raise BracketError(f"{case.name}: {error}") from None
     session_widths = {recorded[run][0] for run in runs if run != "probe"}
     if set(requested) != session_widths:
         raise ngspice.SimulationError(f"{case.name}: the session and the bisection simulated different widths")
@@ -335,49 +334,103 @@ def analyse(values, case, runs):
                   values[(f"output_{case.name}", "probe")])
 
 
+def session(subcircuit, corner, folder=RUN_FOLDER, cases=CASES):
+    """Run the deck in one ngspice session and return the result of each case."""
+    points = session_points(cases)
+    values = ngspice.run(deck(subcircuit, corner, cases), folder, STUDY, points, (-corner.supply, 2 * HIGH))
+    return [analyse(values, case, session_runs(), corner.supply) for case in cases]
+
+
 def run_study(netlist=NETLIST):
     started = time.monotonic()
+    corner = corners.corner()
     text = Path(netlist).read_text()
-    values = ngspice.run(deck(text), RUN_FOLDER, STUDY, session_points(), (-SUPPLY, 2 * HIGH))
-    results = [analyse(values, case, session_runs()) for case in CASES]
+    results = session(transistor_lines(text), corner)
     digest = hashlib.sha256(text.encode()).hexdigest()[:12]
-    return {"results": results, "digest": digest, "seconds": time.monotonic() - started}
-
+    return {"results": results, "corner": corner, "digest": digest, "seconds": time.monotonic() - started}
 
 
 # -----------------------------------------------------------------------------
 # Report
 # -----------------------------------------------------------------------------
 
+RESULT_HEADER = ["Q load (fF)", "stored value", "widest lost (ps)", "least kept (ps)",
+                 f"X at {PROBE_WIDTH} ps fall (V)", f"Q at {PROBE_WIDTH} ps fall (V)", f"Q after {PROBE_WIDTH} ps"]
+
+
+def result_rows(outcome):
+    return [[f"{result.case.load}", f"{result.case.value}", f"{result.lost}", f"{result.kept}",
+             f"{result.probe_storage:.2f}", f"{result.probe_output:.2f}",
+             "new value" if result.probe_stores else "old value"] for result in outcome["results"]]
+
+
+def corner_text(corner):
+    return f"{corner.process}, {corner.supply:.2f} V, {corner.temperature:g} C"
+
 
 def summary(outcome, commit):
-    rows = []
-    for result in outcome["results"]:
-        rows.append([f"{result.case.load}", f"{result.case.value}", f"{result.lost}", f"{result.kept}",
-                     f"{result.probe_storage:.2f}", f"{result.probe_output:.2f}",
-                     "new value" if result.probe_stores else "old value"])
-    lines = table(["Q load (fF)", "stored value", "widest lost (ps)", "least kept (ps)",
-                   f"X at {PROBE_WIDTH} ps fall (V)", f"Q at {PROBE_WIDTH} ps fall (V)",
-                   f"Q after {PROBE_WIDTH} ps"], rows)
+    lines = table(RESULT_HEADER, result_rows(outcome))
     lines += [f"command   {COMMAND}",
               f"commit    {commit}",
               f"netlist   cdl/{CELL}.cdl, sha256 {outcome['digest']}",
-              f"corner    {CORNER}, {SUPPLY:.2f} V, {TEMPERATURE} C",
+              f"corner    {corner_text(outcome['corner'])}",
               f"run time  {outcome['seconds']:.1f} s"]
+    return "\n".join(lines)
+
+
+def report(outcome, commit):
+    corner = outcome["corner"]
+    loads = " and with ".join(f"{load} fF" for load in LOADS)
+    lines = banner(f"{STUDY}.rst", f"least GATE high width that {CELL} stores")
+    lines += ["Pulse Width Study", "=================", ""]
+
+    lines += section(1, "Design")
+    lines += paragraph(
+        f"The deck takes the devices of cdl/{CELL}.cdl as model instances with the single-finger "
+        f"xschem diffusion defaults ({corners.DIFFUSION_LENGTH:.2f} um diffusion length). D is set to the "
+        f"new value {DATA_LEAD / 1000:g} ns before GATE rises, and GATE stays high for a width w measured "
+        f"between the 50% points of {EDGE} ps edges. A pulse narrower than its edges is a triangle with "
+        f"the same 50% points. Q is loaded with {loads}, the largest table load for drive 1 "
+        f"(architecture section 6). A value counts as stored when Q lies within {RAIL_SHARE:.0%} of its "
+        f"rail {CHECK_DELAY / 1000:g} ns after the falling edge of GATE. Each run also requires that Q "
+        "holds the old value just before GATE rises, and an undecided or missing point stops the study.")
+    lines += paragraph(
+        f"The cases are bisected together in one ngspice session to {RESOLUTION} ps between {LOW} ps "
+        f"and {HIGH} ps with a {STEP} ps transient step, and the study replays the bisection of the "
+        "session in Python and stops where the two disagree. One further run at "
+        f"w = {PROBE_WIDTH} ps records X and Q at the falling edge of GATE (50%).")
+    lines += paragraph("Every figure in this file comes from the run identified below.")
+    lines += table(["item", "value"], [
+        ["generated by", f"``{COMMAND}``"],
+        ["source revision", commit],
+        ["corner", f"{corner.name} ({corner_text(corner)}), combined sky130 models"],
+        ["netlist", f"cdl/{CELL}.cdl (sha256 prefix {outcome['digest']})"],
+        ["run time", f"{outcome['seconds']:.0f} s"],
+    ])
+
+    lines += section(2, "Least Widths")
+    lines += paragraph("The least GATE high width for each load and stored value is listed below, "
+                       f"with the state of the latch at the end of a {PROBE_WIDTH} ps pulse.")
+    lines += table(RESULT_HEADER, result_rows(outcome))
     return "\n".join(lines)
 
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog=COMMAND, description=f"Least GATE high width stored by {CELL}")
-    parser.parse_args(arguments)
+    parser.add_argument("-o", "--output", type=Path, help=f"write the report (usually {DEFAULT_DOC.relative_to(ROOT)})")
+    options = parser.parse_args(arguments)
 
     commit = commit_name()
     try:
         outcome = run_study()
-    except (ngspice.SimulationError, cdl.CdlError, ValueError) as error:
+    except (ngspice.SimulationError, cdl.CdlError, OSError, ValueError) as error:
         print(f"{STUDY}: {error}", file=sys.stderr)
         return 1
     print(summary(outcome, commit))
+
+    if options.output:
+        write_report(options.output, report(outcome, commit))
+        print(f"wrote {options.output}")
     return 0
 
 

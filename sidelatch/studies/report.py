@@ -1,11 +1,19 @@
 # =============================================================================
-# report.py    revision name and reStructuredText tables of the studies
+# report.py    revision name and reStructuredText parts of the studies
 # =============================================================================
 
+import re
 import subprocess
+import textwrap
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[2]
+from sidelatch import files
+
+ROOT  = Path(__file__).resolve().parents[2]
+RULE  = "=" * 77
+WIDTH = 88
+
+UNIT_SPACE = re.compile(r"(?<=\d) (?=[A-Za-z%])")
 
 
 def commit_name(root=ROOT):
@@ -28,3 +36,26 @@ def table(header, rows):
     lines = [rule, "  ".join(text.ljust(width) for text, width in zip(header, widths)).rstrip(), rule]
     lines += ["  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip() for row in rows]
     return lines + [rule, ""]
+
+
+def banner(name, description):
+    """Ruled comment that opens a study report."""
+    return [".. " + RULE, f".. {name}    {description}", ".. " + RULE, ""]
+
+
+def paragraph(text, width=WIDTH):
+    """Lines of text wrapped to width, each number kept beside its unit."""
+    joined = UNIT_SPACE.sub("\u00a0", text)
+    lines = textwrap.wrap(joined, width, break_on_hyphens=False)
+    return [line.replace("\u00a0", " ") for line in lines] + [""]
+
+
+def section(number, title):
+    heading = f"{number}. {title}"
+    return [heading, "-" * len(heading), ""]
+
+
+def write_report(path, text):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    files.write_atomic(path, text)
