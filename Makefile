@@ -26,7 +26,7 @@ all: views
 
 views: $(BUILD)/template/hs_row.toml $(MAGS) $(CDLS) $(GDSS) $(LEFS) $(LIBLEF)
 
-$(BUILD)/template/hs_row.toml: sidelatch/template.py
+$(BUILD)/template/hs_row.toml: $(wildcard sidelatch/template/*.py)
 	@mkdir -p $(@D)
 	$(PYTHON) -m sidelatch.template -o $@
 
@@ -68,7 +68,7 @@ study-clock-buffer:
 	$(PYTHON) -m sidelatch.studies.clock_buffer_effort -o doc/studies/clock_buffer_effort.rst
 
 study-pulse-width:
-	$(PYTHON) -m sidelatch.studies.pulse_width
+	$(PYTHON) -m sidelatch.studies.pulse_width -o doc/studies/pulse_width.rst
 
 clean:
 	rm -rf $(BUILD)

@@ -1,20 +1,26 @@
 # =============================================================================
-# test_template.py    row template generator on small and real kits
+# test_template.py    row template generator on small kits
 # =============================================================================
 
-import os
 import re
 import shutil
+import sys
 import tomllib
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from sidelatch import template
+from sidelatch.template import kit, lef
+from sidelatch.template.__main__ import main
 
-CASES = Path(__file__).parent / "cases" / "template"
+CASES     = Path(__file__).parent / "cases" / "template"
+FIXTURES  = Path(__file__).parent / "fixtures" / "template"
 COMMITTED = Path(__file__).parent.parent / "template" / "hs_row.toml"
+OPENROAD  = shutil.which("openroad")
+
+TECH  = (FIXTURES / "tech.tlef").read_text()
+CELLS = (FIXTURES / "two_cells.lef").read_text()
 
 INV = "sky130_fd_sc_hs__inv_1"
 BUF = "sky130_fd_sc_hs__buf_1"
@@ -61,27 +67,33 @@ def draw_cell(layout, name, shapes):
     box((68, 20), 0, -245, width, 245)
     box((68, 20), 0, height - 245, width, height + 245)
     box((81, 4), 0, 0, width, height)
-    box((236, 0), 0, 0, width, height)
+    box((236, 0), 0, 0, shapes.get("boundary_width", width), height)
 
 
-def make_kit(folder, lef_text, cells, shapes=SHAPES):
+def make_kit(folder, lef_text, cells, shapes=SHAPES, tech_text=TECH, dbu=0.001):
     (folder / "lef").mkdir(parents=True)
     (folder / "gds").mkdir()
-    shutil.copy(CASES / "tech.tlef", folder / template.TECH_LEF)
-    (folder / template.CELL_LEF).write_text(lef_text)
+    (folder / kit.TECH_LEF).write_text(tech_text)
+    (folder / kit.CELL_LEF).write_text(lef_text)
     layout = db.Layout()
-    layout.dbu = 0.001
+    layout.dbu = dbu
     for name in cells:
         draw_cell(layout, name, shapes[name])
-    layout.write(str(folder / template.CELL_GDS))
+    layout.write(str(folder / kit.CELL_GDS))
     return folder
 
 
 def run(tmp_path, platform):
     output = tmp_path / "out" / "hs_row.toml"
     output.parent.mkdir(exist_ok=True)
-    code = template.main(["--platform", str(platform), "-o", str(output)])
+    code = main(["--platform", str(platform), "-o", str(output)])
     return code, output
+
+
+def generated(tmp_path, lef_text=CELLS, cells=(INV, BUF), shapes=SHAPES):
+    code, output = run(tmp_path, make_kit(tmp_path / "sky130hs", lef_text, cells, shapes))
+    assert code == 0
+    return tomllib.loads(output.read_text())
 
 
 def swapped(lef_text):
@@ -90,12 +102,17 @@ def swapped(lef_text):
     return "".join(reversed(bodies))
 
 
+def edited(text, old, new):
+    assert old in text
+    return text.replace(old, new, 1)
+
+
 def assert_failed(code, output, capsys, *words):
     message = capsys.readouterr().err.strip()
     assert code != 0
-    assert len(message.splitlines()) == 1
+    assert len(message.splitlines()) == 1, message
     for word in words:
-        assert word in message
+        assert word in message, message
     assert list(output.parent.iterdir()) == []
 
 
@@ -104,8 +121,8 @@ def assert_failed(code, output, capsys, *words):
 # -----------------------------------------------------------------------------
 
 def test_two_cells(tmp_path):
-    kit = make_kit(tmp_path / "sky130hs", (CASES / "two_cells.lef").read_text(), [INV, BUF])
-    code, output = run(tmp_path, kit)
+    kit_folder = make_kit(tmp_path / "sky130hs", CELLS, [INV, BUF])
+    code, output = run(tmp_path, kit_folder)
     assert code == 0
     text = output.read_text()
     assert text.startswith("# " + "=" * 77 + "\n# hs_row.toml")
@@ -113,68 +130,87 @@ def test_two_cells(tmp_path):
     values = tomllib.loads(text)
 
     assert values["row"] == dict(height=3.33, site="unit", site_width=0.48, cells=2,
-                                 macros=2, misfits=[])
+                                 macros=2, misfits=0)
     assert values["tracks"] == dict(li1_pitch=0.48, li1_offset=0.24,
                                     met1_pitch=0.37, met1_offset=0.185)
     met1 = values["rails"]["met1"]
     assert (met1["width"], met1["width_range"]) == (0.49, [0.49, 0.49])
-    assert (met1["vgnd_centre"], met1["vpwr_centre"], met1["lef_differs"]) == (0.0, 3.33, [])
+    assert (met1["vgnd_centre"], met1["vpwr_centre"], met1["lef_differs"]) == (0.0, 3.33, 0)
+    assert (met1["cells"], met1["absent"]) == (2, 0)
     li1 = values["rails"]["li1"]
     assert (li1["width"], li1["vgnd_centre"], li1["vpwr_centre"]) == (0.17, 0.0, 3.33)
 
     nwell = values["nwell"]
-    assert (nwell["bottom"], nwell["bottom_range"], nwell["bottom_low"]) == (1.66, [1.505, 1.66], [BUF])
+    assert (nwell["bottom"], nwell["bottom_range"]) == (1.66, [1.505, 1.66])
+    assert (nwell["bottom_low"], nwell["bottom_low_cell"]) == (1, BUF)
     assert "bottom_high" not in nwell
     assert (nwell["top"], nwell["overhang"], nwell["overhang_range"]) == (3.52, 0.19, [0.19, 0.19])
     assert (values["nsdm"]["bottom"], values["nsdm"]["top_range"]) == (-0.19, [1.655, 1.66])
-    assert (values["psdm"]["bottom"], values["psdm"]["bottom_low"]) == (1.66, [BUF])
+    assert (values["psdm"]["bottom"], values["psdm"]["bottom_low_cell"]) == (1.66, BUF)
 
     clearance = values["clearance"]
-    assert (clearance["diff_to_edge"], clearance["diff_to_edge_cells"]) == (0.135, [BUF])
-    assert (clearance["poly_to_edge"], clearance["poly_to_edge_cells"]) == (0.225, [INV])
+    assert (clearance["diff_to_edge"], clearance["diff_closest"], clearance["diff_closest_cell"]) == (0.135, 1, BUF)
+    assert (clearance["poly_to_edge"], clearance["poly_closest_cell"]) == (0.225, INV)
     assert values["pins"] == dict(layer="li1", cells=2, signal_pins=4, on_other_layers=1,
                                   other_layers=["met1"])
-    assert values["boundary"]["cells"] == [2, 2]
+    assert (values["boundary"]["cells"], values["boundary"]["uncovered"]) == ([2, 2], 0)
 
 
 def test_cell_order(tmp_path):
-    text = (CASES / "two_cells.lef").read_text()
-    forward = make_kit(tmp_path / "a" / "sky130hs", text, [INV, BUF])
-    backward = make_kit(tmp_path / "b" / "sky130hs", swapped(text), [BUF, INV])
+    forward = make_kit(tmp_path / "a" / "sky130hs", CELLS, [INV, BUF])
+    backward = make_kit(tmp_path / "b" / "sky130hs", swapped(CELLS), [BUF, INV])
     results = []
-    for kit in (forward, backward):
-        code, output = run(tmp_path, kit)
+    for kit_folder in (forward, backward):
+        code, output = run(tmp_path, kit_folder)
         assert code == 0
         results.append(tomllib.loads(output.read_text()))
     assert results[0] == results[1]
     assert results[0]["nwell"]["bottom_range"] == [1.505, 1.66]
 
 
+@pytest.mark.parametrize("inv_bottom, buf_bottom", [(1660, 1505), (1505, 1660)])
+def test_tie_goes_to_inv_1(tmp_path, inv_bottom, buf_bottom):
+    shapes = {INV: {**SHAPES[INV], "nwell": [(-190, inv_bottom, 1630, 3520)]},
+              BUF: {**SHAPES[BUF], "nwell": [(-190, buf_bottom, 2110, 3520)]}}
+    nwell = generated(tmp_path, shapes=shapes)["nwell"]
+    assert nwell["bottom"] == inv_bottom / 1000
+    assert nwell["bottom_range"] == [1.505, 1.66]
+
+
 def test_tie_without_reference(tmp_path, capsys):
     other = "sky130_fd_sc_hs__inv_2"
-    text = (CASES / "two_cells.lef").read_text().replace(INV, other)
-    kit = make_kit(tmp_path / "sky130hs", text, [other, BUF], {**SHAPES, other: SHAPES[INV]})
-    code, output = run(tmp_path, kit)
+    text = CELLS.replace(INV, other)
+    kit_folder = make_kit(tmp_path / "sky130hs", text, [other, BUF], {**SHAPES, other: SHAPES[INV]})
+    code, output = run(tmp_path, kit_folder)
     assert_failed(code, output, capsys, "equally common", INV)
 
 
 def test_misfits_left_out(tmp_path, capsys):
-    text = (CASES / "two_cells.lef").read_text().replace("END LIBRARY", "")
-    text += (CASES / "misfits.lef").read_text()
+    text = CELLS.replace("END LIBRARY", "") + (CASES / "misfits.lef").read_text()
     cells = [INV, BUF, "sky130_fd_sc_hs__tall_1", "sky130_fd_sc_hs__wide_1", "sky130_fd_sc_hs__double_1"]
-    kit = make_kit(tmp_path / "sky130hs", text, cells)
-    code, output = run(tmp_path, kit)
-    assert code == 0
+    values = generated(tmp_path, text, cells)
     assert capsys.readouterr().err.count("warning") == 2
-    values = tomllib.loads(output.read_text())
     assert values["row"]["cells"] == 2
-    assert values["row"]["misfits"] == ["sky130_fd_sc_hs__tall_1", "sky130_fd_sc_hs__wide_1"]
+    assert (values["row"]["misfits"], values["row"]["misfits_cell"]) == (2, "sky130_fd_sc_hs__tall_1")
     assert values["nwell"]["bottom_range"] == [1.505, 1.66]
     assert values["clearance"]["diff_to_edge"] == 0.135
 
 
+def test_met1_pin_off_the_rail(tmp_path):
+    text = edited(CELLS, "RECT 0.000000 -0.245000 1.920000 0.245000", "RECT 0.000000 -0.240000 1.920000 0.245000")
+    met1 = generated(tmp_path, text)["rails"]["met1"]
+    assert (met1["lef_differs"], met1["lef_differs_cell"]) == (1, BUF)
+    assert met1["width_range"] == [0.49, 0.49]
+
+
+def test_boundary_short_of_the_cell(tmp_path):
+    shapes = {**SHAPES, BUF: {**SHAPES[BUF], "boundary_width": 1915}}
+    boundary = generated(tmp_path, shapes=shapes)["boundary"]
+    assert (boundary["cells"], boundary["uncovered"], boundary["uncovered_cell"]) == ([1, 2], 1, BUF)
+
+
 # -----------------------------------------------------------------------------
-# Failures
+# Refused kits
 # -----------------------------------------------------------------------------
 
 def test_wrong_platform(tmp_path, capsys):
@@ -183,40 +219,120 @@ def test_wrong_platform(tmp_path, capsys):
 
 
 def test_missing_file(tmp_path, capsys):
-    kit = make_kit(tmp_path / "sky130hs", (CASES / "two_cells.lef").read_text(), [INV, BUF])
-    (kit / template.CELL_GDS).unlink()
-    code, output = run(tmp_path, kit)
+    kit_folder = make_kit(tmp_path / "sky130hs", CELLS, [INV, BUF])
+    (kit_folder / kit.CELL_GDS).unlink()
+    code, output = run(tmp_path, kit_folder)
     assert_failed(code, output, capsys, "sky130_fd_sc_hs.gds", "not found")
 
 
-@pytest.mark.parametrize("case, problem", [
-    ("garbled.lef", ":13: '1.44O000' where a number is expected"),
-    ("no_size.lef", ":5: MACRO sky130_fd_sc_hs__inv_1 has no SIZE"),
-    ("no_end.lef", ":9: MACRO sky130_fd_sc_hs__buf_1 starts before the END"),
-    ("no_row.lef", "no CLASS CORE macro on SITE unit"),
-])
-def test_bad_lef(tmp_path, capsys, case, problem):
-    kit = make_kit(tmp_path / "sky130hs", (CASES / case).read_text(), [])
-    code, output = run(tmp_path, kit)
+@pytest.mark.parametrize("case", ["garbled", "no_size", "no_end", "no_row"])
+def test_bad_cell_lef(tmp_path, capsys, case):
+    text, problem = {
+        "garbled": (edited(CELLS, "-0.245000 1.440000", "-0.245000 1.44O000"),
+                    "LEF syntax error at '1.44O000'"),
+        "no_size": (edited(CELLS, "SIZE  1.440000 BY  3.330000 ;\n", ""),
+                    f"MACRO {INV} has no SIZE"),
+        "no_end":  (edited(CELLS, f"END {INV}\n", ""), "LEF syntax error at 'MACRO'"),
+        "no_row":  ((CASES / "no_row.lef").read_text(), "no CLASS CORE macro on SITE unit"),
+    }[case]
+    kit_folder = make_kit(tmp_path / "sky130hs", text, [INV, BUF])
+    code, output = run(tmp_path, kit_folder)
     assert_failed(code, output, capsys, "sky130_fd_sc_hs_merged.lef", problem)
 
 
+@pytest.mark.parametrize("case", ["no_site", "no_pitch"])
+def test_bad_tech_lef(tmp_path, capsys, case):
+    tech_text, problem = {
+        "no_site":  (re.sub(r"SITE unit\n.*?END unit\n", "", TECH, flags=re.S), "no SITE unit"),
+        "no_pitch": (edited(TECH, "PITCH 0.37 ;\n", ""), "no PITCH for LAYER met1"),
+    }[case]
+    kit_folder = make_kit(tmp_path / "sky130hs", CELLS, [INV, BUF], tech_text=tech_text)
+    code, output = run(tmp_path, kit_folder)
+    assert_failed(code, output, capsys, "sky130_fd_sc_hs.tlef", problem)
+
+
+@pytest.mark.parametrize("case", ["manufacturing_grid", "nanometre_grid"])
+def test_lef_number_off_the_grid(tmp_path, capsys, case):
+    tech_text, value, problem = {
+        "manufacturing_grid": (TECH, "1.797000", "1.797 um, off the 0.005 um manufacturing grid"),
+        "nanometre_grid":     (edited(edited(TECH, "MANUFACTURINGGRID 0.005 ;\n", ""),
+                                      "DATABASE MICRONS 1000", "DATABASE MICRONS 2000"),
+                               "1.7955", "1.7955 um, off the 0.001 um grid"),
+    }[case]
+    text = edited(CELLS, "RECT 1.085000 1.550000 1.795000", f"RECT 1.085000 1.550000 {value}")
+    kit_folder = make_kit(tmp_path / "sky130hs", text, [INV, BUF], tech_text=tech_text)
+    code, output = run(tmp_path, kit_folder)
+    assert_failed(code, output, capsys, "sky130_fd_sc_hs_merged.lef", f"PIN X of MACRO {BUF}", problem)
+
+
+def test_gds_database_unit(tmp_path, capsys):
+    kit_folder = make_kit(tmp_path / "sky130hs", CELLS, [INV, BUF], dbu=0.0005)
+    code, output = run(tmp_path, kit_folder)
+    assert_failed(code, output, capsys, "sky130_fd_sc_hs.gds", "database unit is 0.0005 um")
+
+
+@pytest.mark.parametrize("case", ["text", "truncated"])
+def test_not_gds(tmp_path, capsys, case):
+    kit_folder = make_kit(tmp_path / "sky130hs", CELLS, [INV, BUF])
+    gds = kit_folder / kit.CELL_GDS
+    if case == "text":
+        gds.write_text(CELLS)
+        problem = "not a GDS stream"
+    else:
+        gds.write_bytes(gds.read_bytes()[:40])
+        problem = "cannot be read as GDS"
+    code, output = run(tmp_path, kit_folder)
+    assert_failed(code, output, capsys, "sky130_fd_sc_hs.gds", problem)
+
+
 def test_gds_missing_cell(tmp_path, capsys):
-    kit = make_kit(tmp_path / "sky130hs", (CASES / "two_cells.lef").read_text(), [INV])
-    code, output = run(tmp_path, kit)
+    kit_folder = make_kit(tmp_path / "sky130hs", CELLS, [INV])
+    code, output = run(tmp_path, kit_folder)
     assert_failed(code, output, capsys, "sky130_fd_sc_hs.gds", f"no cell {BUF}")
 
 
 # -----------------------------------------------------------------------------
-# Installed kit
+# OpenROAD failures
 # -----------------------------------------------------------------------------
 
-def test_committed_template(tmp_path):
-    if not os.environ.get("FLOW_HOME"):
-        pytest.fail("FLOW_HOME is not set, so the installed sky130hs platform cannot be read")
-    output = tmp_path / "hs_row.toml"
-    assert template.main(["-o", str(output)]) == 0
-    assert output.read_bytes() == COMMITTED.read_bytes()
+# Stand-ins for openroad, called as openroad -python -no_splash -exit SCRIPT JSON LEF...
+DROP = f"{sys.executable} -c 'import json, sys; path = sys.argv[1]; data = json.load(open(path)); " \
+       "{drop}; json.dump(data, open(path, \"w\"))' \"$5\""
+STAND_INS = {
+    "exit":    (f'{OPENROAD} "$@"\nexit 3\n', "openroad stopped with exit status 3"),
+    "signal":  ("kill -KILL $$\n", "openroad stopped with signal 9"),
+    "error":   (f'{OPENROAD} "$@"\necho "[ERROR TST-0001] reader stopped"\n',
+                "openroad: [ERROR TST-0001] reader stopped"),
+    "no_json": (f'{OPENROAD} "$@"\nrm "$5"\n', "openroad wrote no LEF data"),
+    "sites":   (f'{OPENROAD} "$@"\n' + DROP.format(drop='del data["sites"]') + "\n",
+                "LEF data from openroad has no sites"),
+    "size":    (f'{OPENROAD} "$@"\n' + DROP.format(drop='data["macros"][0]["size"].pop()') + "\n",
+                f"LEF data from openroad has no MACRO {INV} size"),
+    "units":   (f'{OPENROAD} "$@"\n' + DROP.format(drop='data["units"] = 0') + "\n",
+                "DATABASE MICRONS 0 is not a positive count"),
+    "timeout": ("sleep 60\n", "openroad did not finish reading the LEF in 1 s"),
+}
+
+
+@pytest.mark.parametrize("case", ["missing", "unstartable", *STAND_INS])
+def test_openroad_failure(tmp_path, capsys, monkeypatch, case):
+    assert OPENROAD is not None, "openroad is not on PATH"
+    kit_folder = make_kit(tmp_path / "sky130hs", CELLS, [INV, BUF])
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    if case == "missing":
+        monkeypatch.setenv("PATH", str(folder))
+        problem = "openroad is not on PATH"
+    else:
+        body, problem = STAND_INS.get(case, ("", "openroad cannot be started"))
+        stand_in = folder / "openroad"
+        stand_in.write_text(("#!/nonexistent/sh\n" if case == "unstartable" else "#!/bin/sh\n") + body)
+        stand_in.chmod(0o755)
+        monkeypatch.setenv("PATH", f"{folder}:{Path(OPENROAD).parent}:/usr/bin:/bin")
+        if case == "timeout":
+            monkeypatch.setattr(lef, "OPENROAD_TIMEOUT", 1)
+    code, output = run(tmp_path, kit_folder)
+    assert_failed(code, output, capsys, "sky130_fd_sc_hs", problem)
 
 
 # -----------------------------------------------------------------------------

@@ -6,13 +6,6 @@ MACRO sky130_fd_sc_hs__tall_1
   CLASS CORE ;
   SIZE  1.440000 BY  3.340000 ;
   SITE unit ;
-  PIN VGND
-    USE GROUND ;
-    PORT
-      LAYER met1 ;
-        RECT 0.000000 -0.245000 1.440000 0.245000 ;
-    END
-  END VGND
 END sky130_fd_sc_hs__tall_1
 MACRO sky130_fd_sc_hs__wide_1
   CLASS CORE ;

@@ -1,8 +1,3 @@
 # =============================================================================
-# no_size.lef    row cell without a SIZE statement
+# __init__.py    hs row template from the kit LEF and GDS
 # =============================================================================
-
-MACRO sky130_fd_sc_hs__inv_1
-  CLASS CORE ;
-  SITE unit ;
-END sky130_fd_sc_hs__inv_1
