@@ -6,7 +6,7 @@ Every cell starts as an xschem schematic on sky130_fd_pr__nfet_01v8 and sky130_f
 
 ## 1. Cells
 
-The cells drawn so far are listed in the table below. The other cells of the first release stand in signoff/pending.
+The cells drawn so far are listed in the table below. The library cell list is [library] cells of signoff/sidelatch.toml, which the Makefile and the tests read. The other cells of the first release stand in signoff/pending.
 
 | Cell | Function | Sites | Views |
 |---|---|---|---|
@@ -23,7 +23,7 @@ Run the project's tests and then the sign-off:
 
     make check
 
-`make update` copies the views built under build/ over the committed ones. `make study-clock-buffer` runs the clock buffer effort study and rewrites doc/studies/clock_buffer_effort.rst.
+`make update` copies the views built under build/ over the committed ones. `make study-clock-buffer` runs the clock buffer effort study and rewrites doc/studies/clock_buffer_effort.rst, and `make study-pulse-width` runs the pulse-width study of si_dlxtp_1 and rewrites doc/studies/pulse_width.rst.
 
 ## 3. Tools
 
@@ -35,6 +35,7 @@ The project needs these tools on PATH, with the SKY130 kit in $PDK_ROOT (sky130A
 | xschem 3.4 | CDL from the schematics |
 | ngspice 45 | simulation of studies and benches |
 | KLayout (Python module klayout) | layout geometry in the generators and tests |
+| OpenROAD (openroad -python) | kit LEF read by the row template generator |
 | netgen | LVS inside signoff |
 | signoff | sign-off of the library, `signoff run signoff/sidelatch.toml` |
 
@@ -53,6 +54,6 @@ Python 3.11 with the package in pyproject.toml is installed by `pip install -e "
 | layout/ | Magic layouts written by `python3 -m sidelatch.layout` |
 | cdl/, lef/ | CDL and LEF views |
 | template/hs_row.toml | hs row template written by `python3 -m sidelatch.template` |
-| sidelatch/ | Python package: generators, ngspice runner and studies |
-| doc/ | review table and studies |
-| tests/ | pytest tests, with their inputs in tests/cases/ |
+| sidelatch/ | Python package: generators, corner table, ngspice runner and studies |
+| doc/, doc/studies/ | review table, and the reports that the studies write |
+| tests/ | pytest tests, with the inputs written here in tests/cases/ and extracts of the kit in tests/fixtures/ |
