@@ -12,6 +12,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from sidelatch import files
+from sidelatch.cells import check_names
 from sidelatch.layout.__main__ import load_plan
 from sidelatch.layout.cell import PlanError
 
@@ -69,14 +70,10 @@ def plan_ports(cell, plans=None):
     ports = getattr(plan, "PORTS", None)
     if ports is None:
         raise CdlError(f"port order of {cell}: {path}: cell plan has no PORTS")
-    if not isinstance(ports, (list, tuple)) or not ports:
-        raise CdlError(f"port order of {cell}: {path}: PORTS is not a list of port names")
-    for name in ports:
-        if not isinstance(name, str) or not name or name.split() != [name]:
-            raise CdlError(f"port order of {cell}: {path}: PORTS holds {name!r}, not a port name")
-    repeated = sorted({name for name in ports if ports.count(name) > 1})
-    if repeated:
-        raise CdlError(f"port order of {cell}: {path}: PORTS names {', '.join(repeated)} twice")
+    try:
+        check_names(ports, f"port order of {cell}: {path}: PORTS", "port")
+    except ValueError as error:
+        raise CdlError(str(error)) from None
     return tuple(ports)
 
 

@@ -15,6 +15,18 @@ class CellsError(Exception):
     pass
 
 
+def check_names(values, what, kind):
+    """Refuse anything but a list of distinct one-word names."""
+    if not isinstance(values, (list, tuple)) or not values:
+        raise ValueError(f"{what} is not a list of {kind} names")
+    for name in values:
+        if not isinstance(name, str) or not name or name.split() != [name]:
+            raise ValueError(f"{what} holds {name!r}, not a {kind} name")
+    repeated = sorted({name for name in values if values.count(name) > 1})
+    if repeated:
+        raise ValueError(f"{what} names {', '.join(repeated)} twice")
+
+
 def library_cells(config=None):
     """Names in [library] cells of the signoff configuration, in their order."""
     path = Path(config) if config is not None else CONFIG
@@ -29,14 +41,10 @@ def library_cells(config=None):
     if not isinstance(library, dict):
         raise CellsError(f"{path}: table [library] is missing")
     cells = library.get("cells")
-    if not isinstance(cells, list) or not cells:
-        raise CellsError(f"{path}: [library] cells is not a list of cell names")
-    for name in cells:
-        if not isinstance(name, str) or not name or name.split() != [name]:
-            raise CellsError(f"{path}: [library] cells holds {name!r}, not a cell name")
-    repeated = sorted({name for name in cells if cells.count(name) > 1})
-    if repeated:
-        raise CellsError(f"{path}: [library] cells names {', '.join(repeated)} twice")
+    try:
+        check_names(cells, f"{path}: [library] cells", "cell")
+    except ValueError as error:
+        raise CellsError(str(error)) from None
     return list(cells)
 
 
