@@ -97,12 +97,28 @@ def run(deck, folder, study, points, interval, ngspice="ngspice"):
 # Tagged lines
 # -----------------------------------------------------------------------------
 
+def interval_of(interval, arc):
+    """Open interval of an arc, from one pair or a mapping of arc to pair."""
+    if isinstance(interval, dict):
+        if arc not in interval:
+            raise SimulationError(f"no interval is given for arc {arc}")
+        interval = interval[arc]
+    low, high = interval
+    if not low < high:
+        raise SimulationError(f"interval ({low:g}, {high:g}) of arc {arc} is empty")
+    return low, high
+
+
 def parse(output, errors, study, points, interval):
-    """Return one finite value inside interval for each (arc, point) asked for."""
+    """Return one finite value inside its interval for each (arc, point) asked for.
+
+    interval is one (low, high) pair for every arc, or a mapping of arc to pair.
+    """
     wanted = list(points)
     if len(set(wanted)) != len(wanted):
         raise SimulationError("a point was asked for twice")
-    low, high = interval
+    for arc in {arc for arc, _ in wanted}:
+        interval_of(interval, arc)
     lines = output.splitlines()
 
     values = {}
@@ -132,6 +148,7 @@ def parse(output, errors, study, points, interval):
             raise SimulationError(f"garbled value {text!r} at point {arc} {point}") from None
         if not math.isfinite(value):
             raise SimulationError(f"non-finite value {text} at point {arc} {point}")
+        low, high = interval_of(interval, arc)
         if not low < value < high:
             raise SimulationError(f"value {value:g} at point {arc} {point} is outside ({low:g}, {high:g})")
         values[key] = value

@@ -121,3 +121,27 @@ def test_point_count_limit(tmp_path):
     points = [("delay", str(index)) for index in range(ngspice.MAXIMUM_POINTS + 1)]
     with pytest.raises(SimulationError, match="limit"):
         ngspice.run("* many\n.end\n", tmp_path, "rc", points, INTERVAL)
+
+
+# -----------------------------------------------------------------------------
+# Intervals by arc
+# -----------------------------------------------------------------------------
+
+def test_interval_by_arc_is_applied_to_its_own_arc():
+    points = [("delay", "0.5"), ("energy", "0.5")]
+    output = "SLPOINT rc delay 0.5 ok 6.9E-10\nSLPOINT rc energy 0.5 ok -2E-15\n"
+    intervals = {"delay": (0, 5e-9), "energy": (-1e-12, 1e-12)}
+    values = ngspice.parse(output, "", "rc", points, intervals)
+    assert values[("energy", "0.5")] == -2e-15
+    with pytest.raises(SimulationError, match="outside"):
+        ngspice.parse(output, "", "rc", points, {"delay": (0, 5e-9), "energy": (0, 1e-12)})
+
+
+def test_interval_missing_for_an_arc_raises():
+    with pytest.raises(SimulationError, match="no interval is given for arc energy"):
+        ngspice.parse(GOOD, "", "rc", POINTS + [("energy", "0.5")], {"delay": (0, 5e-9)})
+
+
+def test_empty_interval_raises():
+    with pytest.raises(SimulationError, match="is empty"):
+        ngspice.parse(GOOD, "", "rc", POINTS, (5e-9, 0))
