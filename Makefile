@@ -5,6 +5,9 @@
 PYTHON  ?= python3
 CELLS   := $(shell $(PYTHON) -m sidelatch.cells)
 $(if $(strip $(CELLS)),,$(error no library cells read from signoff/sidelatch.toml))
+CORNERS := $(shell $(PYTHON) -m sidelatch.corners)
+$(if $(strip $(CORNERS)),,$(error no corners read from signoff/sidelatch.limits.toml))
+TYPICAL := tt_025C_1v80
 CONFIG  := signoff/sidelatch.toml
 
 BUILD   := build
@@ -13,10 +16,17 @@ CDLS    := $(CELLS:%=$(BUILD)/cdl/%.cdl)
 GDSS    := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEFS    := $(CELLS:%=$(BUILD)/lef/%.lef)
 LIBLEF  := $(BUILD)/lef/sidelatch.lef
+NETLIST := $(CELLS:%=$(BUILD)/extracted/%.spice)
+RESULTS := $(foreach corner,$(CORNERS),$(CELLS:%=$(BUILD)/characterize/$(corner)/%.json))
+LIBS    := $(CORNERS:%=$(BUILD)/lib/sidelatch__%.lib)
+MODELS  := $(CELLS:%=$(BUILD)/verilog/%.v) $(BUILD)/verilog/sidelatch.v
+BENCHES := $(BUILD)/benches/balance.sp
+STAMP   := $(BUILD)/installed
 
-LAYOUT_SOURCES := $(wildcard sidelatch/layout/*.py) template/hs_row.toml
+LAYOUT_SOURCES       := $(wildcard sidelatch/layout/*.py) template/hs_row.toml
+CHARACTERIZE_SOURCES := $(filter-out %/liberty.py %/verilog.py,$(wildcard sidelatch/characterize/*.py)) sidelatch/ngspice.py sidelatch/corners.py
 
-.PHONY: all views check test signoff update study-clock-buffer study-pulse-width clean
+.PHONY: all install views drawn extracted timing check test signoff update study-clock-buffer study-pulse-width clean
 
 # -----------------------------------------------------------------------------
 # Library views under build/
@@ -24,23 +34,67 @@ LAYOUT_SOURCES := $(wildcard sidelatch/layout/*.py) template/hs_row.toml
 
 all: views
 
-views: $(BUILD)/template/hs_row.toml $(MAGS) $(CDLS) $(GDSS) $(LEFS) $(LIBLEF)
+views: drawn extracted timing
 
-$(BUILD)/template/hs_row.toml: $(wildcard sidelatch/template/*.py)
+drawn: $(BUILD)/template/hs_row.toml $(MAGS) $(CDLS) $(GDSS) $(LEFS) $(LIBLEF)
+
+extracted: $(NETLIST)
+
+timing: $(LIBS) $(MODELS) $(BENCHES)
+
+# -----------------------------------------------------------------------------
+# Python package and its dependencies
+# -----------------------------------------------------------------------------
+
+install: $(STAMP)
+
+$(STAMP): pyproject.toml
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
+	@mkdir -p $(@D)
+	@touch $@
+
+# -----------------------------------------------------------------------------
+# Drawn views
+# -----------------------------------------------------------------------------
+
+$(BUILD)/template/hs_row.toml: $(wildcard sidelatch/template/*.py) | $(STAMP)
 	@mkdir -p $(@D)
 	$(PYTHON) -m sidelatch.template -o $@
 
-$(BUILD)/layout/%.mag: layout/plans/%.py $(LAYOUT_SOURCES)
+$(BUILD)/layout/%.mag: layout/plans/%.py $(LAYOUT_SOURCES) | $(STAMP)
 	$(PYTHON) -m sidelatch.layout $* --out $(BUILD)/layout
 
-$(BUILD)/cdl/%.cdl: xschem/%.sch xschem/%.sym layout/plans/%.py sidelatch/cdl.py
+$(BUILD)/cdl/%.cdl: xschem/%.sch xschem/%.sym layout/plans/%.py sidelatch/cdl.py | $(STAMP)
 	$(PYTHON) -m sidelatch.cdl $* --out $(BUILD)/cdl
 
-$(BUILD)/gds/%.gds $(BUILD)/lef/%.lef: $(BUILD)/layout/%.mag sidelatch/magic.py
+$(BUILD)/gds/%.gds $(BUILD)/lef/%.lef: $(BUILD)/layout/%.mag sidelatch/magic.py | $(STAMP)
 	$(PYTHON) -m sidelatch.magic $* --layout $(BUILD)/layout --gds $(BUILD)/gds --lef $(BUILD)/lef
 
 $(LIBLEF): $(LEFS)
 	$(PYTHON) -m sidelatch.magic --library $@ $(LEFS)
+
+# -----------------------------------------------------------------------------
+# Extraction and characterisation
+# -----------------------------------------------------------------------------
+
+# Extract the committed layout against the committed CDL, as signoff's arcs check does.
+$(BUILD)/extracted/%.spice: layout/%.mag cdl/%.cdl $(CONFIG)
+	signoff extract $(CONFIG) $*
+
+$(RESULTS) &: $(NETLIST) $(CHARACTERIZE_SOURCES) | $(STAMP)
+	$(PYTHON) -m sidelatch.characterize --netlists $(BUILD)/extracted --out $(BUILD)/characterize
+
+$(BUILD)/lib/sidelatch__%.lib: $(RESULTS) $(LEFS) sidelatch/characterize/liberty.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m sidelatch.characterize.liberty --corner $* --results $(BUILD)/characterize --lef-dir $(BUILD)/lef -o $@
+
+$(MODELS) &: $(BUILD)/lib/sidelatch__$(TYPICAL).lib sidelatch/characterize/verilog.py
+	$(PYTHON) -m sidelatch.characterize.verilog --liberty $< --out $(BUILD)/verilog
+
+$(BUILD)/benches/balance.sp: $(wildcard sidelatch/benches/*.py) sidelatch/characterize/cells.py sidelatch/characterize/grid.py \
+                            sidelatch/cells.py $(CONFIG) $(CELLS:%=cdl/%.cdl) | $(STAMP)
+	@mkdir -p $(@D)
+	$(PYTHON) -m sidelatch.benches.balance -o $@
 
 # -----------------------------------------------------------------------------
 # Committed views from build/
@@ -51,18 +105,31 @@ update: views
 	cp $(MAGS) layout/
 	cp $(CDLS) cdl/
 	cp $(LEFS) $(LIBLEF) lef/
+	@mkdir -p lib verilog benches
+	cp $(LIBS) lib/
+	cp $(MODELS) verilog/
+	cp $(BENCHES) benches/
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off
 # -----------------------------------------------------------------------------
 
-check: test signoff
+# Run the sign-off even when a test fails, and fail if either failed.
+check: views
+	@status=0; \
+	$(MAKE) --no-print-directory test || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	exit $$status
 
 test: views
-	$(PYTHON) -m pytest -q tests
+	@start=$$(date +%s); status=0; \
+	$(PYTHON) -m pytest -q tests || status=$$?; \
+	echo "make: own tests $$(( $$(date +%s) - start )) s"; exit $$status
 
 signoff: views
-	signoff run $(CONFIG)
+	@start=$$(date +%s); status=0; \
+	signoff run $(CONFIG) || status=$$?; \
+	echo "make: signoff run $$(( $$(date +%s) - start )) s"; exit $$status
 
 study-clock-buffer:
 	$(PYTHON) -m sidelatch.studies.clock_buffer_effort -o doc/studies/clock_buffer_effort.rst

@@ -137,8 +137,16 @@ signoff/pending that keep it open.
      - Output stages are balanced at load with a p to n ratio near 2.7 to
        2.9, and the rule is measured at every table load (sections 3.1
        and 8).
-     - The balance bench, which prints every arc and load.
-     - Bench not written yet. Pending as sidelatch:spec:rise_fall_balance.
+     - The balance bench benches/balance.sp, written by
+       python3 -m sidelatch.benches.balance, measures every arc of every
+       listed cell at every table load at 100 ps input slew and prints each
+       figure with its cell, arc and load, and each miss over 10%.
+       tests/test_balance.py holds the generator and the miss lines, and
+       tests/test_cross_checks.py compares the bench at 20 fF with the
+       typical Liberty.
+     - signoff's spec check runs the bench at tt_025C_1v80 on si_clkbuf_4
+       (A to X) and si_dlxtp_1 (D to Q and GATE to Q), and the row
+       rise_fall_balance passes.
    * - R10
      - In an ngspice control loop a failed measure keeps the old value of its
        vector and ngspice still exits 0, so a bisection steps past the point
@@ -147,10 +155,17 @@ signoff/pending that keep it open.
      - One tagged line per point, and a failed, missing, repeated or
        out-of-interval value stops the run (section 6).
      - tests/test_ngspice.py runs a real ngspice deck with a forced failed
-       measure, and the runner sidelatch/ngspice.py must fail on it. The
-       same test on the characteriser belongs to a later part.
-     - Covered for the runner. The characteriser is pending as
-       release:view:liberty.
+       measure, and the runner sidelatch/ngspice.py must fail on it.
+       tests/test_characterize_run.py drives the real leakage deck of
+       si_clkbuf_4 with a measure that cannot be made through the
+       characteriser, which must stop with the cell and point named and
+       write no result, and tests/test_characterize_transient.py does the
+       same with a transient deck through the runner.
+     - The runner and the characteriser stop on the forced failure.
+       ngspice 45 clips an integ or avg window at the end of the run without
+       printing a failure, so the transient decks use no such measure, and
+       the leakage deck's avg windows end at the end of its run, which
+       tests/test_characterize_leakage.py holds.
    * - R11
      - Steps of the first order of work did not fit three-hour issues, the
        sizing studies came after the cells they size, and a clock-pin spread
@@ -191,15 +206,16 @@ section until their own descriptions exist.
        on the load (sections 3.2, 3.3 and 6).
      - Silent wrong storage.
      - Holds for si_dlxtp_1 at schematic level (section 2.2). The
-       characteriser is not built yet, and the case is named in the pending
-       rows release:view:liberty and release:view:verilog.
+       characteriser writes delay, energy, leakage and capacitance tables
+       but no constraint or pulse width yet, and the case is named in the
+       pending rows release:view:liberty and release:view:verilog.
    * - 3
      - ERR of si_edff cannot meet the 10% balance row with its delays as
        defined (sections 7 and 8).
      - A spec row that cannot pass.
-     - The arithmetic holds (section 2.3). si_edff and the balance bench are
-       not built yet, and the case is named in the pending row
-       sidelatch:spec:rise_fall_balance.
+     - The arithmetic holds (section 2.3). si_edff is not built yet, and
+       the balance bench compares the rise and fall of one arc only. The
+       case is named in the pending row release:cell:si_edff_1.
 
 2.1 Late Sum Bit under si_canary_1
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -2,6 +2,8 @@
 # corners.py    corner and device table of every simulation
 # =============================================================================
 
+import argparse
+import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -62,3 +64,22 @@ def diffusion(width, length=DIFFUSION_LENGTH):
     return {"ad": length * width, "as": length * width,
             "pd": 2 * (width + length), "ps": 2 * (width + length),
             "nrd": length / width, "nrs": length / width}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m sidelatch.corners",
+                                     description="Print the corner names of the limits file.")
+    parser.add_argument("--limits", type=Path, default=LIMITS,
+                        help="limits file (default: signoff/sidelatch.limits.toml)")
+    args = parser.parse_args(argv)
+    try:
+        names = list(corners(args.limits))
+    except CornerError as error:
+        print(f"sidelatch.corners: error: {error}", file=sys.stderr)
+        return 1
+    print(" ".join(names))
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

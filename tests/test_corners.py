@@ -57,3 +57,13 @@ def test_diffusion_of_one_finger():
     assert values["ad"] == pytest.approx(0.1218) and values["as"] == pytest.approx(0.1218)
     assert values["pd"] == pytest.approx(1.42) and values["ps"] == pytest.approx(1.42)
     assert values["nrd"] == pytest.approx(0.29 / 0.42) and values["nrs"] == pytest.approx(0.29 / 0.42)
+
+
+def test_command_prints_corner_names(capsys):
+    assert corners.main([]) == 0
+    assert capsys.readouterr().out.split() == ["tt_025C_1v80", "ss_100C_1v60"]
+
+
+def test_command_fails_on_missing_limits(capsys, tmp_path):
+    assert corners.main(["--limits", str(tmp_path / "none.toml")]) == 1
+    assert "cannot be read" in capsys.readouterr().err

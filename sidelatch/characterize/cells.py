@@ -114,7 +114,7 @@ DLXTP_1 = Cell(
         State("D&!GATE&Q",   ({"GATE": 1, "D": 1}, {"GATE": 0, "D": 1})),
     ),
     capacitance = {
-        "D":    ({"GATE": 0, "D": 0},),
+        "D":    ({"GATE": 1, "D": 0}, {"GATE": 0, "D": 0}),
         "GATE": ({"GATE": 1, "D": 0}, {"GATE": 0, "D": 0}),
     },
     latch       = Latch("IQ", "IQ_N", "D", "GATE"),

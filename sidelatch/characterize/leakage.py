@@ -1,0 +1,349 @@
+# =============================================================================
+# leakage.py    supply power of every static state
+# =============================================================================
+
+import re
+from pathlib import Path
+
+from sidelatch import ngspice
+from sidelatch.characterize import grid
+from sidelatch.characterize.session import CharacterizationError, Session
+
+GROUP    = "leakage"
+QUANTITY = "leakage"
+
+# Stimulus and window (ns).
+HOLD   = 2.0
+SETTLE = 5.0
+WINDOW = 5.0
+
+# Largest leakage accepted (nW). More than this is a conducting path, not leakage.
+POWER_LIMIT = 1000.0
+
+# An output holds its level within this share of the supply over the window.
+RAIL_SHARE = 0.1
+
+# Settled: the mean current of the second half of the window over that of the first.
+DRIFT       = "drift"
+DRIFT_LIMIT = 0.01
+
+SUPPLY_PORTS = {"VPWR": "supply", "VPB": "supply", "VGND": "ground", "VNB": "ground"}
+SUBCKT_LINE  = re.compile(r"^\s*\.subckt\s+(\S+)\s+(.*)$", re.IGNORECASE)
+TOKEN        = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_]*|[01]|[!&|^()])")
+
+
+# -----------------------------------------------------------------------------
+# Logic of the cell description
+# -----------------------------------------------------------------------------
+
+def tokens(expression):
+    text, position, found = expression.strip(), 0, []
+    while position < len(text):
+        match = TOKEN.match(text, position)
+        if match is None:
+            raise CharacterizationError(f"function {expression!r} cannot be read at {text[position:]!r}")
+        found.append(match.group(1))
+        position = match.end()
+    return found
+
+
+def evaluate(expression, levels):
+    """Value 0 or 1 of a function with !, &, ^, | and parentheses over named levels."""
+    items = tokens(expression)
+    if not items:
+        raise CharacterizationError("empty function")
+    position = 0
+
+    def primary():
+        nonlocal position
+        if position >= len(items):
+            raise CharacterizationError(f"function {expression!r} ends early")
+        item = items[position]
+        position += 1
+        if item == "!":
+            return 1 - primary()
+        if item == "(":
+            value = either()
+            if position >= len(items) or items[position] != ")":
+                raise CharacterizationError(f"function {expression!r} has an open parenthesis")
+            position += 1
+            return value
+        if item in ("0", "1"):
+            return int(item)
+        if item in levels:
+            return levels[item]
+        raise CharacterizationError(f"function {expression!r} names {item}, whose level is not known")
+
+    def both():
+        nonlocal position
+        value = primary()
+        while position < len(items) and items[position] == "&":
+            position += 1
+            value &= primary()
+        return value
+
+    def differ():
+        nonlocal position
+        value = both()
+        while position < len(items) and items[position] == "^":
+            position += 1
+            value ^= both()
+        return value
+
+    def either():
+        nonlocal position
+        value = differ()
+        while position < len(items) and items[position] == "|":
+            position += 1
+            value |= differ()
+        return value
+
+    value = either()
+    if position != len(items):
+        raise CharacterizationError(f"function {expression!r} has {items[position]!r} left over")
+    return value
+
+
+def input_levels(cell, state):
+    """Input levels after each vector of the state, a pin keeping its level until set."""
+    if not state.vectors:
+        raise CharacterizationError(f"{cell.name} state {state.when} has no input vector")
+    levels, steps = {}, []
+    for vector in state.vectors:
+        for pin, level in vector.items():
+            if pin not in cell.inputs:
+                raise CharacterizationError(f"{cell.name} state {state.when} sets {pin}, which is not an input")
+            if level not in (0, 1):
+                raise CharacterizationError(f"{cell.name} state {state.when} sets {pin} to {level!r}")
+        levels = {**levels, **vector}
+        unset = [pin for pin in cell.inputs if pin not in levels]
+        if unset:
+            raise CharacterizationError(f"{cell.name} state {state.when} leaves {', '.join(unset)} unset")
+        steps.append(levels)
+    return steps
+
+
+def output_levels(cell, state):
+    """Level of each output at the end of the state's vectors."""
+    steps = input_levels(cell, state)
+    levels = dict(steps[-1])
+    latch = cell.latch
+    if latch is not None:
+        stored = None
+        for step in steps:
+            if evaluate(latch.enable, step):
+                stored = evaluate(latch.data_in, step)
+        if stored is None:
+            raise CharacterizationError(f"{cell.name} state {state.when} does not open the latch, "
+                                        "so its stored value is not known")
+        levels[latch.state] = stored
+        levels[latch.inverted] = 1 - stored
+    outputs = {pin: evaluate(function, levels) for pin, function in cell.outputs.items()}
+    check_when(cell, state, steps[-1], outputs)
+    return outputs
+
+
+def check_when(cell, state, inputs, outputs):
+    """The condition of the state must agree with the levels the vectors reach."""
+    known = {**inputs, **outputs}
+    for literal in state.when.split("&"):
+        name = literal.strip().lstrip("!")
+        if name not in known:
+            raise CharacterizationError(f"{cell.name} state {state.when} names {name!r}, "
+                                        "which is neither an input nor an output")
+        level = 0 if literal.strip().startswith("!") else 1
+        if known[name] != level:
+            raise CharacterizationError(f"{cell.name} state {state.when}: "
+                                        f"its vectors leave {name} at {known[name]}")
+
+
+# -----------------------------------------------------------------------------
+# Points and intervals
+# -----------------------------------------------------------------------------
+
+def point_name(index):
+    return f"s{index}"
+
+
+def point_labels(cell):
+    """State condition of each point name, for messages."""
+    return {point_name(index): state.when for index, state in enumerate(cell.leakage)}
+
+
+def level_arc(pin, level):
+    return f"{pin}.{'high' if level else 'low'}"
+
+
+def current_interval(corner):
+    """Open interval of the supply current (A)."""
+    return (0.0, POWER_LIMIT * 1e-9 / corner.supply)
+
+
+def level_interval(corner, level):
+    """Open interval of an output voltage over the window (V)."""
+    margin = RAIL_SHARE * corner.supply
+    rail = corner.supply if level else 0.0
+    return (rail - margin, rail + margin)
+
+
+def drift_interval():
+    return (1.0 - DRIFT_LIMIT, 1.0 + DRIFT_LIMIT)
+
+
+def expected(cell):
+    """Output levels of every state, in the order of cell.leakage."""
+    if not cell.leakage:
+        raise CharacterizationError(f"{cell.name} has no leakage state")
+    return [output_levels(cell, state) for state in cell.leakage]
+
+
+def points_and_intervals(cell, corner):
+    points, intervals = [], {QUANTITY: current_interval(corner), DRIFT: drift_interval()}
+    for index, outputs in enumerate(expected(cell)):
+        points += [(QUANTITY, point_name(index)), (DRIFT, point_name(index))]
+        for pin, level in outputs.items():
+            arc = level_arc(pin, level)
+            points.append((arc, point_name(index)))
+            intervals[arc] = level_interval(corner, level)
+    return tuple(points), intervals
+
+
+# -----------------------------------------------------------------------------
+# Deck
+# -----------------------------------------------------------------------------
+
+def ports(cell, netlist):
+    """Port names of the cell's .subckt line, in order."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise CharacterizationError(f"netlist {path} not found: run make build/extracted/{cell.name}.spice")
+    for line in path.read_text().splitlines():
+        match = SUBCKT_LINE.match(line)
+        if match and match.group(1) == cell.name:
+            names = match.group(2).split()
+            break
+    else:
+        raise CharacterizationError(f"{path} has no .subckt {cell.name} line")
+
+    wanted = set(cell.inputs) | set(cell.outputs) | set(SUPPLY_PORTS)
+    missing = sorted(wanted - set(names))
+    extra = sorted(set(names) - wanted)
+    if missing or extra or len(set(names)) != len(names):
+        raise CharacterizationError(f"{path}: ports {' '.join(names)} of {cell.name} do not match "
+                                    f"its inputs, outputs and supplies (missing {missing}, extra {extra})")
+    return names
+
+
+def node(pin, index):
+    return f"{pin.lower()}_s{index}"
+
+
+def source(pin, index, steps, supply):
+    """Piecewise-linear source of one input over the state's vectors."""
+    levels = [step[pin] * supply for step in steps]
+    name = node(pin, index)
+    pairs = [f"0 {levels[0]:g}"]
+    for number in range(1, len(levels)):
+        if levels[number] != levels[number - 1]:
+            start = number * HOLD
+            pairs.append(f"{start:g}n {levels[number - 1]:g}")
+            pairs.append(f"{start + grid.SIDE_EDGE:g}n {levels[number]:g}")
+    if len(pairs) == 1:
+        return f"v{name} {name} 0 {levels[0]:g}"
+    return f"v{name} {name} 0 pwl({' '.join(pairs)})"
+
+
+def stop_time(cell):
+    return max(len(state.vectors) for state in cell.leakage) * HOLD + SETTLE + WINDOW
+
+
+def instance(cell, index, names):
+    connections = []
+    for name in names:
+        kind = SUPPLY_PORTS.get(name)
+        if kind == "supply":
+            connections.append(f"vpwr_s{index}")
+        elif kind == "ground":
+            connections.append("0")
+        else:
+            connections.append(node(name, index))
+    return f"x_s{index} {' '.join(connections)} {cell.name}"
+
+
+def deck(cell, corner, netlist):
+    names = ports(cell, netlist)
+    levels = expected(cell)
+    stop = stop_time(cell)
+    start = stop - WINDOW
+    middle = stop - WINDOW / 2
+    rule = "* " + "=" * 77
+    lines = [
+        f"* {cell.name} leakage at {corner.name}",
+        rule,
+        f"* deck.sp    leakage of every static state of {cell.name}",
+        rule,
+        ngspice.model_line(corner.process),
+        f".temp {corner.temperature:g}",
+        f".include {Path(netlist).resolve()}",
+    ]
+    for index, state in enumerate(cell.leakage):
+        steps = input_levels(cell, state)
+        # VPWR and VPB of an instance share its own source, so the well current is counted.
+        lines += ["", f"* state {point_name(index)}: {state.when}",
+                  f"vpwr_s{index} vpwr_s{index} 0 {corner.supply:g}"]
+        lines += [source(pin, index, steps, corner.supply) for pin in cell.inputs]
+        lines.append(instance(cell, index, names))
+
+    lines += ["", ".control", "set num_threads=1", f"tran {grid.STEP:g}n {stop:g}n"]
+    for index, outputs in enumerate(levels):
+        point = point_name(index)
+        lines += [f"* {point}: {cell.leakage[index].when}",
+                  f"let supply_{point} = -i(vpwr_{point})",
+                  f"meas tran leakage_{point} avg supply_{point} from={start:g}n to={stop:g}n",
+                  f"echo {ngspice.TAG} {cell.name} {QUANTITY} {point} ok $&leakage_{point}",
+                  f"meas tran early_{point} avg supply_{point} from={start:g}n to={middle:g}n",
+                  f"meas tran late_{point} avg supply_{point} from={middle:g}n to={stop:g}n",
+                  f"let drift_{point} = late_{point} / early_{point}",
+                  f"echo {ngspice.TAG} {cell.name} {DRIFT} {point} ok $&drift_{point}"]
+        for pin, level in outputs.items():
+            # The least high or the greatest low level over the window, so a glitch also fails.
+            measure = f"level_{pin.lower()}_{point}"
+            kind = "min" if level else "max"
+            lines += [f"meas tran {measure} {kind} v({node(pin, index)}) from={start:g}n to={stop:g}n",
+                      f"echo {ngspice.TAG} {cell.name} {level_arc(pin, level)} {point} ok $&{measure}"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def session(cell, corner, netlist):
+    points, intervals = points_and_intervals(cell, corner)
+    return Session(cell.name, corner.name, GROUP, deck(cell, corner, netlist), points, intervals)
+
+
+# -----------------------------------------------------------------------------
+# Tables
+# -----------------------------------------------------------------------------
+
+def tables(cell, corner, values):
+    """Leakage power of each state (nW), in the order of cell.leakage."""
+    points, intervals = points_and_intervals(cell, corner)
+    extra = sorted(set(values) - set(points))
+    if extra:
+        arc, point = extra[0]
+        raise CharacterizationError(f"point {arc} {point} was not asked for")
+
+    for arc, point in points:
+        label = f"point {arc} {point} (state {point_labels(cell)[point]})"
+        if (arc, point) not in values:
+            raise CharacterizationError(f"no value for {label}")
+        low, high = intervals[arc]
+        value = values[(arc, point)]
+        if not low < value < high:
+            raise CharacterizationError(f"value {value:g} at {label} is outside ({low:g}, {high:g})")
+
+    leakage = []
+    for index, state in enumerate(cell.leakage):
+        current = values[(QUANTITY, point_name(index))]
+        power = current * corner.supply * 1e9
+        leakage.append({"when": state.when, "power": float(f"{power:.6g}")})
+    return {"leakage": leakage}

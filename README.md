@@ -10,18 +10,20 @@ The cells drawn so far are listed in the table below. The library cell list is [
 
 | Cell | Function | Sites | Views |
 |---|---|---|---|
-| si_clkbuf_4 | Clock buffer, two inverter stages, drive 4 | 7 | schematic, layout, CDL, LEF |
-| si_dlxtp_1 | Positive transmission-gate latch with a local GATE buffer | 12 | schematic, layout, CDL, LEF |
+| si_clkbuf_4 | Clock buffer, two inverter stages, drive 4 | 7 | schematic, layout, CDL, LEF, Liberty, Verilog |
+| si_dlxtp_1 | Positive transmission-gate latch with a local GATE buffer | 12 | schematic, layout, CDL, LEF, Liberty and Verilog without constraints |
 
 ## 2. Commands
 
-Build the library views under build/ (layouts, CDL, GDS, LEF and the row template):
+Build the library views under build/ (layouts, CDL, GDS, LEF, the row template, the extracted netlists, Liberty of each corner, Verilog models and the balance bench):
 
     make
 
 Run the project's tests and then the sign-off:
 
     make check
+
+On a fresh machine these two commands do all the set-up. `make` first installs the Python package and its dependencies with pip (`make install`), then extracts each cell with `signoff extract`, characterises the extracted netlists in ngspice and writes the Liberty and Verilog views. `make check` runs the tests and then `signoff run signoff/sidelatch.toml`.
 
 `make update` copies the views built under build/ over the committed ones. `make study-clock-buffer` runs the clock buffer effort study and rewrites doc/studies/clock_buffer_effort.rst, and `make study-pulse-width` runs the pulse-width study of si_dlxtp_1 and rewrites doc/studies/pulse_width.rst.
 
@@ -33,13 +35,20 @@ The project needs these tools on PATH, with the SKY130 kit in $PDK_ROOT (sky130A
 |---|---|
 | Magic 8.3 | GDS and LEF from the layouts |
 | xschem 3.4 | CDL from the schematics |
-| ngspice 45 | simulation of studies and benches |
+| ngspice 45 | characterisation, studies and benches |
 | KLayout (Python module klayout) | layout geometry in the generators and tests |
 | OpenROAD (openroad -python) | kit LEF read by the row template generator |
 | netgen | LVS inside signoff |
-| signoff | sign-off of the library, `signoff run signoff/sidelatch.toml` |
+| signoff | sign-off of the library (`signoff run signoff/sidelatch.toml`) and extraction of the cells (`signoff extract`) |
 
-Python 3.11 with the package in pyproject.toml is installed by `pip install -e ".[test]"`.
+`make install` installs the package in pyproject.toml with `pip install -e ".[test]"` under Python 3.11. The versions in use are listed in the table below.
+
+| Package | Version | Use |
+|---|---|---|
+| klayout | 0.30.12 | layout geometry |
+| liberty-parser | 0.0.29 | Liberty groups, written by the characteriser and read by the Verilog writer |
+| lark, numpy, sympy | 1.3.1, 2.4.6, 1.14.0 | dependencies of liberty-parser |
+| pytest | 9.2.0 | tests |
 
 ## 4. Sign-off
 
@@ -53,7 +62,10 @@ Python 3.11 with the package in pyproject.toml is installed by `pip install -e "
 | layout/plans/ | cell plans read by the layout generator |
 | layout/ | Magic layouts written by `python3 -m sidelatch.layout` |
 | cdl/, lef/ | CDL and LEF views |
+| lib/ | Liberty of each corner, written by `python3 -m sidelatch.characterize.liberty` |
+| verilog/ | Verilog models, written by `python3 -m sidelatch.characterize.verilog` from the typical Liberty |
+| benches/ | signoff benches, with balance.sp written by `python3 -m sidelatch.benches.balance` |
 | template/hs_row.toml | hs row template written by `python3 -m sidelatch.template` |
-| sidelatch/ | Python package: generators, corner table, ngspice runner and studies |
+| sidelatch/ | Python package: generators, corner table, ngspice runner, characteriser and studies |
 | doc/, doc/studies/ | review table, and the reports that the studies write |
 | tests/ | pytest tests, with the inputs written here in tests/cases/ and extracts of the kit in tests/fixtures/ |
