@@ -11,6 +11,7 @@ from pathlib import Path
 
 import pytest
 
+from sidelatch import cdl
 from sidelatch import cells as library
 from sidelatch import corners, ngspice
 from sidelatch.benches import balance
@@ -166,9 +167,10 @@ def test_missing_cell_description_fails_clearly(capsys):
     assert "nokit_cell has no characterisation description" in capsys.readouterr().err
 
 
-def test_missing_schematic_fails(tmp_path):
-    with pytest.raises(BalanceError, match="schematic netlist of si_clkbuf_4 not found"):
-        balance.deck(["si_clkbuf_4"], tmp_path)
+def test_missing_plan_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(cdl, "PLAN_DIR", tmp_path)
+    with pytest.raises(BalanceError, match="port order of si_clkbuf_4"):
+        balance.deck(["si_clkbuf_4"])
 
 
 def test_related_pin_on_the_wrong_side_of_its_ramp_fails():

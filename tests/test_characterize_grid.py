@@ -39,28 +39,6 @@ def test_ramp_time_is_the_full_straight_ramp():
 
 
 # -----------------------------------------------------------------------------
-# Grid limits
-# -----------------------------------------------------------------------------
-
-def test_points_on_the_grid_edges_pass():
-    grid.check_point(0.01, 0.0005, 4)
-    grid.check_point(1.5, 0.6, 4)
-
-
-@pytest.mark.parametrize("slew, load, message", [
-    (0.0099, 0.02,    "input slew"),
-    (1.5001, 0.02,    "input slew"),
-    (0.1,    0.00049, "load"),
-    (0.1,    0.6001,  "load"),
-    (0.1,    0.1501,  "load"),
-])
-def test_points_just_past_the_grid_fail(slew, load, message):
-    drive = 1 if load == 0.1501 else 4
-    with pytest.raises(grid.GridError, match=message):
-        grid.check_point(slew, load, drive)
-
-
-# -----------------------------------------------------------------------------
 # Descriptions
 # -----------------------------------------------------------------------------
 

@@ -92,9 +92,9 @@ def test_inverted_latch_data_gives_the_other_q():
 
 
 @pytest.mark.parametrize("vectors, message", [
-    (({"GATE": 1},), "leaves D unset"),
-    (({"GATE": 1, "D": 2},), "sets D to 2"),
-    (({"GATE": 1, "D": 0, "CLK": 1},), "CLK, which is not an input"),
+    (({"GATE": 1},), "D left unset"),
+    (({"GATE": 1, "D": 2},), "D is set to 2"),
+    (({"GATE": 1, "D": 0, "CLK": 1},), "CLK is not an input"),
     ((), "no input vector"),
 ])
 def test_garbled_vectors_raise(vectors, message):
@@ -173,8 +173,8 @@ def test_missing_netlist_names_the_make_target(tmp_path):
 
 
 @pytest.mark.parametrize("name, message", [
-    ("no_well.spice", r"missing \['VPB'\]"),
-    ("other_cell.spice", "no .subckt si_clkbuf_4 line"),
+    ("no_well.spice", "missing VPB, unknown none"),
+    ("other_cell.spice", "has no .subckt si_clkbuf_4"),
 ])
 def test_netlist_of_other_ports_or_cell_raises(name, message):
     with pytest.raises(CharacterizationError, match=message):

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from sidelatch import corners, ngspice
-from sidelatch.characterize import cells, grid, transient
+from sidelatch.characterize import cells, grid, netlist, transient
 from sidelatch.characterize.session import CharacterizationError
 from sidelatch.ngspice import SimulationError
 
@@ -210,7 +210,7 @@ def test_netlist_with_other_ports_raises():
 
 
 def test_ports_continued_on_a_second_line_are_read():
-    assert transient.subckt_ports(CLKBUF, netlist_case("continued_ports.spice")) == \
+    assert netlist.ports(CLKBUF, netlist_case("continued_ports.spice")) == \
         ["A", "VGND", "VNB", "VPB", "VPWR", "X"]
 
 

@@ -114,10 +114,19 @@ def test_interpolation_between_slews_and_loads():
 @pytest.mark.parametrize("slew, load, message", [
     (0.5, 0.005, "input slew 0.5 is outside 0.01 to 0.4"),
     (0.1, 0.0005, "load 0.0005 is outside 0.001 to 0.021"),
+    (0.4001, 0.005, "input slew 0.4001 is outside 0.01 to 0.4"),
+    (0.0099, 0.005, "input slew 0.0099 is outside 0.01 to 0.4"),
+    (0.1, 0.02101, "load 0.02101 is outside 0.001 to 0.021"),
+    (0.1, 0.00099, "load 0.00099 is outside 0.001 to 0.021"),
 ])
 def test_interpolation_outside_table_fails(slew, load, message):
     with pytest.raises(VerilogError, match=re.escape(message)):
         verilog.interpolate(SLEWS, LOADS, VALUES, slew, load)
+
+
+def test_interpolation_at_the_table_corners():
+    assert verilog.interpolate(SLEWS, LOADS, VALUES, SLEWS[0], LOADS[0]) == VALUES[0][0]
+    assert verilog.interpolate(SLEWS, LOADS, VALUES, SLEWS[-1], LOADS[-1]) == VALUES[-1][-1]
 
 
 # -----------------------------------------------------------------------------

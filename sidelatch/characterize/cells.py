@@ -4,6 +4,8 @@
 
 from dataclasses import dataclass
 
+from .session import CharacterizationError
+
 
 @dataclass(frozen=True)
 class Edge:
@@ -132,3 +134,22 @@ def cell(name):
     if name not in CELLS:
         raise DescriptionError(f"no characterisation description of cell {name}")
     return CELLS[name]
+
+
+def input_steps(cell, vectors, owner):
+    """Input levels after each vector, a pin keeping its level until it is set again."""
+    if not vectors:
+        raise CharacterizationError(f"{cell.name} {owner}: no input vector")
+    levels, steps = {}, []
+    for vector in vectors:
+        for pin, level in vector.items():
+            if pin not in cell.inputs:
+                raise CharacterizationError(f"{cell.name} {owner}: {pin} is not an input")
+            if level not in (0, 1):
+                raise CharacterizationError(f"{cell.name} {owner}: {pin} is set to {level!r}")
+        levels = {**levels, **vector}
+        unset = [pin for pin in cell.inputs if pin not in levels]
+        if unset:
+            raise CharacterizationError(f"{cell.name} {owner}: {', '.join(unset)} left unset")
+        steps.append(levels)
+    return tuple(steps)

@@ -43,11 +43,3 @@ def ramp_time(slew):
     """Full 0% to 100% time of a straight ramp whose 20% to 80% time is slew (ns)."""
     return slew / (SLEW_HIGH - SLEW_LOW)
 
-
-def check_point(slew, load, drive):
-    """Refuse a slew or load outside the characterised grid of the drive."""
-    table = loads(drive)
-    if not SLEWS[0] <= slew <= SLEWS[-1]:
-        raise GridError(f"input slew {slew:g} ns is outside {SLEWS[0]:g} to {SLEWS[-1]:g} ns")
-    if not table[0] <= load <= table[-1]:
-        raise GridError(f"load {load:g} pF is outside {table[0]:g} to {table[-1]:g} pF")

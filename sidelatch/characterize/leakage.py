@@ -7,6 +7,9 @@ from pathlib import Path
 
 from sidelatch import ngspice
 from sidelatch.characterize import grid
+from sidelatch.characterize.cells import input_steps
+from sidelatch.characterize.netlist import GROUND_PORTS, SUPPLY_PORTS
+from sidelatch.characterize.netlist import ports as netlist_ports
 from sidelatch.characterize.session import CharacterizationError, Session
 
 GROUP    = "leakage"
@@ -27,9 +30,7 @@ RAIL_SHARE = 0.1
 DRIFT       = "drift"
 DRIFT_LIMIT = 0.01
 
-SUPPLY_PORTS = {"VPWR": "supply", "VPB": "supply", "VGND": "ground", "VNB": "ground"}
-SUBCKT_LINE  = re.compile(r"^\s*\.subckt\s+(\S+)\s+(.*)$", re.IGNORECASE)
-TOKEN        = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_]*|[01]|[!&|^()])")
+TOKEN = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_]*|[01]|[!&|^()])")
 
 
 # -----------------------------------------------------------------------------
@@ -105,22 +106,8 @@ def evaluate(expression, levels):
 
 
 def input_levels(cell, state):
-    """Input levels after each vector of the state, a pin keeping its level until set."""
-    if not state.vectors:
-        raise CharacterizationError(f"{cell.name} state {state.when} has no input vector")
-    levels, steps = {}, []
-    for vector in state.vectors:
-        for pin, level in vector.items():
-            if pin not in cell.inputs:
-                raise CharacterizationError(f"{cell.name} state {state.when} sets {pin}, which is not an input")
-            if level not in (0, 1):
-                raise CharacterizationError(f"{cell.name} state {state.when} sets {pin} to {level!r}")
-        levels = {**levels, **vector}
-        unset = [pin for pin in cell.inputs if pin not in levels]
-        if unset:
-            raise CharacterizationError(f"{cell.name} state {state.when} leaves {', '.join(unset)} unset")
-        steps.append(levels)
-    return steps
+    """Input levels after each vector of the state."""
+    return input_steps(cell, state.vectors, f"state {state.when}")
 
 
 def output_levels(cell, state):
@@ -212,28 +199,6 @@ def points_and_intervals(cell, corner):
 # Deck
 # -----------------------------------------------------------------------------
 
-def ports(cell, netlist):
-    """Port names of the cell's .subckt line, in order."""
-    path = Path(netlist)
-    if not path.is_file():
-        raise CharacterizationError(f"netlist {path} not found: run make build/extracted/{cell.name}.spice")
-    for line in path.read_text().splitlines():
-        match = SUBCKT_LINE.match(line)
-        if match and match.group(1) == cell.name:
-            names = match.group(2).split()
-            break
-    else:
-        raise CharacterizationError(f"{path} has no .subckt {cell.name} line")
-
-    wanted = set(cell.inputs) | set(cell.outputs) | set(SUPPLY_PORTS)
-    missing = sorted(wanted - set(names))
-    extra = sorted(set(names) - wanted)
-    if missing or extra or len(set(names)) != len(names):
-        raise CharacterizationError(f"{path}: ports {' '.join(names)} of {cell.name} do not match "
-                                    f"its inputs, outputs and supplies (missing {missing}, extra {extra})")
-    return names
-
-
 def node(pin, index):
     return f"{pin.lower()}_s{index}"
 
@@ -260,10 +225,9 @@ def stop_time(cell):
 def instance(cell, index, names):
     connections = []
     for name in names:
-        kind = SUPPLY_PORTS.get(name)
-        if kind == "supply":
+        if name in SUPPLY_PORTS:
             connections.append(f"vpwr_s{index}")
-        elif kind == "ground":
+        elif name in GROUND_PORTS:
             connections.append("0")
         else:
             connections.append(node(name, index))
@@ -271,7 +235,7 @@ def instance(cell, index, names):
 
 
 def deck(cell, corner, netlist):
-    names = ports(cell, netlist)
+    names = netlist_ports(cell, netlist)
     levels = expected(cell)
     stop = stop_time(cell)
     start = stop - WINDOW

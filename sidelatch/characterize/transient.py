@@ -8,6 +8,9 @@ from pathlib import Path
 
 from sidelatch import ngspice
 from sidelatch.characterize import grid
+from sidelatch.characterize.cells import input_steps
+from sidelatch.characterize.netlist import GROUND_PORTS, SUPPLY_PORTS
+from sidelatch.characterize.netlist import ports as netlist_ports
 from sidelatch.characterize.session import CharacterizationError, Session
 
 # Stimulus times (ns). The first run holds each side vector longer, because the
@@ -37,9 +40,6 @@ JOULE_TO_PJ  = 1e12
 NANO         = 1e-9
 PICO         = 1e-12
 
-SUPPLY_PORTS = ("VPWR", "VPB")
-GROUND_PORTS = ("VGND", "VNB")
-SUBCKT_LINE  = re.compile(r"^\s*\.subckt\s+(\S+)(.*)$", re.IGNORECASE)
 EDGES        = ("rise", "fall")
 
 
@@ -90,25 +90,6 @@ class Group:
         if self.capacitance is not None and self.capacitance not in self.hidden:
             found += [self.capacitance.probes[edge] for edge in EDGES]
         return found
-
-
-def input_steps(cell, vectors, owner):
-    """Input levels after each vector, a pin keeping its level until it is set again."""
-    if not vectors:
-        raise CharacterizationError(f"{cell.name} {owner}: no input vector")
-    levels, steps = {}, []
-    for vector in vectors:
-        for pin, level in vector.items():
-            if pin not in cell.inputs:
-                raise CharacterizationError(f"{cell.name} {owner}: {pin} is not an input")
-            if level not in (0, 1):
-                raise CharacterizationError(f"{cell.name} {owner}: {pin} is set to {level!r}")
-        levels = {**levels, **vector}
-        unset = [pin for pin in cell.inputs if pin not in levels]
-        if unset:
-            raise CharacterizationError(f"{cell.name} {owner}: {', '.join(unset)} left unset")
-        steps.append(levels)
-    return tuple(steps)
 
 
 def check_start(cell, steps, pin, direction, owner):
@@ -225,39 +206,6 @@ def nominal_index():
     if grid.NOMINAL_SLEW not in grid.SLEWS:
         raise CharacterizationError(f"nominal slew {grid.NOMINAL_SLEW:g} ns is not a table slew")
     return grid.SLEWS.index(grid.NOMINAL_SLEW)
-
-
-# -----------------------------------------------------------------------------
-# Netlist
-# -----------------------------------------------------------------------------
-
-def subckt_ports(cell, netlist):
-    path = Path(netlist)
-    if not path.is_file():
-        raise CharacterizationError(f"{cell.name}: netlist {path} not found: "
-                                    f"run make build/extracted/{cell.name}.spice")
-    lines = path.read_text().splitlines()
-    for index, line in enumerate(lines):
-        match = SUBCKT_LINE.match(line)
-        if match is None or match.group(1).lower() != cell.name.lower():
-            continue
-        ports = match.group(2).split()
-        for following in lines[index + 1:]:
-            if not following.startswith("+"):
-                break
-            ports += following[1:].split()
-        return ports
-    raise CharacterizationError(f"{cell.name}: netlist {path} has no .subckt {cell.name}")
-
-
-def check_ports(cell, ports, netlist):
-    expected = set(cell.inputs) | set(cell.outputs) | set(SUPPLY_PORTS) | set(GROUND_PORTS)
-    missing = sorted(expected - set(ports))
-    unknown = sorted(set(ports) - expected)
-    if missing or unknown or len(set(ports)) != len(ports):
-        raise CharacterizationError(f"{cell.name}: ports of {netlist} ({' '.join(ports)}) do not match the "
-                                    f"description, missing {' '.join(missing) or 'none'}, "
-                                    f"unknown {' '.join(unknown) or 'none'}")
 
 
 def node(port, probe):
@@ -433,8 +381,7 @@ def run_lines(cell, group, run, supply):
 
 
 def deck(cell, corner, netlist, pin):
-    ports = subckt_ports(cell, netlist)
-    check_ports(cell, ports, netlist)
+    ports = netlist_ports(cell, netlist)
     members = group(cell, pin)
     runs = schedule(cell)
     plan = Plan(cell, members, runs[0])
