@@ -54,13 +54,13 @@ def echoed_points(deck):
     ("!(A&B)", {"A": 1, "B": 1}, 0),
 ])
 def test_function_values(expression, levels, value):
-    assert leakage.evaluate(expression, levels) == value
+    assert cells.evaluate(expression, levels) == value
 
 
 @pytest.mark.parametrize("expression", ["", "A&", "(A", "A)", "A B", "A+B", "C"])
 def test_garbled_or_unknown_function_raises(expression):
     with pytest.raises(CharacterizationError):
-        leakage.evaluate(expression, {"A": 1, "B": 0})
+        cells.evaluate(expression, {"A": 1, "B": 0})
 
 
 def test_buffer_output_follows_its_input():

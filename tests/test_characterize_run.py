@@ -199,7 +199,8 @@ def test_result_holds_the_fixed_keys_and_the_fragments(stand_ins, tmp_path):
     assert result["max_transition"] == {"D": 1.5, "GATE": 1.5, "Q": 1.5}
     assert [(arc["related"], arc["timing_type"]) for arc in result["arcs"]] == [("D", "combinational"),
                                                                              ("GATE", "rising_edge")]
-    assert [entry["pin"] for entry in result["hidden"]] == ["D", "GATE"]
+    hidden = [(item.pin, item.when) for item in cells.cell("si_dlxtp_1").hidden]
+    assert [(entry["pin"], entry["when"]) for entry in result["hidden"]] == hidden
     assert list(result["capacitance"]) == ["D", "GATE"]
     described = [state.when for state in cells.cell("si_dlxtp_1").leakage]
     assert [state["when"] for state in result["leakage"]] == described
@@ -227,6 +228,8 @@ def test_rows_of_numbers_are_written_on_one_line(stand_ins, tmp_path):
     (lambda fragment: fragment["capacitance"].clear(), "capacitance given for"),
     (lambda fragment: fragment.update(leakage=[]), "leakage is given twice"),
     (lambda fragment: fragment.update(delay=[]), "tables of group A gave key 'delay'"),
+    (lambda fragment: fragment["arcs"][0]["fall_transition"][6].__setitem__(0, 1.6),
+     r"output X: A-X fall_transition at slew 1\.5 ns is 1\.6 ns at the first load"),
 ])
 def test_fragment_that_does_not_fit_the_description_raises(stand_ins, monkeypatch, tmp_path, change, message):
     def tables(cell, corner, values, pin):

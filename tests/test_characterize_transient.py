@@ -209,6 +209,11 @@ def test_netlist_with_other_ports_raises():
         transient.session(CLKBUF, TYPICAL, netlist_case("other_ports.spice"), "A")
 
 
+def test_netlist_with_a_repeated_port_raises():
+    with pytest.raises(CharacterizationError, match="missing none, unknown none"):
+        netlist.ports(CLKBUF, netlist_case("repeated_port.spice"))
+
+
 def test_ports_continued_on_a_second_line_are_read():
     assert netlist.ports(CLKBUF, netlist_case("continued_ports.spice")) == \
         ["A", "VGND", "VNB", "VPB", "VPWR", "X"]
@@ -260,7 +265,8 @@ def test_interval_limits(arc, low, high):
 
 def test_hidden_excursion_limit_is_a_tenth_of_supply():
     asked = session(LATCH, SLOW, "GATE")
-    assert asked.intervals["GATE.hidden.rise_Q_excursion"] == pytest.approx((-0.16, 0.16))
+    for label in ("GATE.hidden1", "GATE.hidden2"):
+        assert asked.intervals[f"{label}.rise_Q_excursion"] == pytest.approx((-0.16, 0.16))
 
 
 @pytest.mark.parametrize("arc, text, accepted", [
@@ -357,12 +363,23 @@ def test_hidden_energy_has_no_load_term(rise, fall):
     values = synthetic(LATCH, "GATE", SLOW, rise, fall)
     fragment = transient.tables(LATCH, SLOW, values, "GATE")
     hidden = fragment["hidden"]
-    assert [(entry["pin"], entry["when"]) for entry in hidden] == [("GATE", "!D&!Q")]
+    assert [(entry["pin"], entry["when"]) for entry in hidden] == [("GATE", "!D&!Q"), ("GATE", "D&Q")]
     for edge, factor in (("rise", rise), ("fall", fall)):
         expected = [1.6 * (factor * 3e-14 - factor * 1e-9 * (slew / 0.6 + 1.0) * 1e-9) * 1e12
                     for slew in grid.SLEWS]
-        assert hidden[0][f"{edge}_energy"] == pytest.approx(expected, rel=1e-5)
+        for entry in hidden:
+            assert entry[f"{edge}_energy"] == pytest.approx(expected, rel=1e-5)
     assert set(fragment) == {"arcs", "hidden", "capacitance"}
+
+
+def test_each_hidden_entry_takes_its_own_values():
+    values = synthetic(LATCH, "GATE", SLOW, 1.0, 1.0)
+    for key in list(values):
+        if key[0].startswith("GATE.hidden2.") and key[0].endswith("_charge"):
+            values[key] *= 2
+    first, second = transient.tables(LATCH, SLOW, values, "GATE")["hidden"]
+    assert (first["when"], second["when"]) == ("!D&!Q", "D&Q")
+    assert all(low < high for low, high in zip(first["rise_energy"], second["rise_energy"]))
 
 
 def test_missing_value_names_cell_arc_and_point():

@@ -160,12 +160,16 @@ def test_leakage_states_and_mean(libraries):
 
 def test_hidden_power_conditions(libraries):
     library = libraries[TYPICAL][1]
-    data = {entry["pin"]: entry for entry in result(TYPICAL, "si_dlxtp_1")["hidden"]}
-    for pin, when in (("D", "!GATE"), ("GATE", "!D&!Q")):
-        power = pin_of(library, "si_dlxtp_1", pin).get_group("internal_power")
-        assert text(power["when"]) == when
-        assert list(power.get_group("rise_power").get_array("values")[0]) == pytest.approx(data[pin]["rise_energy"])
-        assert list(power.get_group("fall_power").get_array("values")[0]) == pytest.approx(data[pin]["fall_energy"])
+    data = {(entry["pin"], entry["when"]): entry for entry in result(TYPICAL, "si_dlxtp_1")["hidden"]}
+    described = [(item.pin, item.when) for item in cells.cell("si_dlxtp_1").hidden]
+    written = []
+    for pin in ("D", "GATE"):
+        for power in pin_of(library, "si_dlxtp_1", pin).get_groups("internal_power"):
+            entry = data[(pin, text(power["when"]))]
+            written.append((pin, text(power["when"])))
+            assert list(power.get_group("rise_power").get_array("values")[0]) == pytest.approx(entry["rise_energy"])
+            assert list(power.get_group("fall_power").get_array("values")[0]) == pytest.approx(entry["fall_energy"])
+    assert written == described
     assert pin_of(library, "si_clkbuf_4", "A").get_groups("internal_power") == []
 
 

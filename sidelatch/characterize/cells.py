@@ -2,6 +2,7 @@
 # cells.py    logic, arcs and states of each characterised cell
 # =============================================================================
 
+import re
 from dataclasses import dataclass
 
 from .session import CharacterizationError
@@ -106,6 +107,7 @@ DLXTP_1 = Cell(
     hidden      = (
         Hidden("D",    ({"GATE": 1, "D": 0}, {"GATE": 0, "D": 0}), "!GATE"),
         Hidden("GATE", ({"GATE": 1, "D": 0}, {"GATE": 0, "D": 0}), "!D&!Q"),
+        Hidden("GATE", ({"GATE": 1, "D": 1}, {"GATE": 0, "D": 1}), "D&Q"),
     ),
     leakage     = (
         State("!D&GATE",     ({"GATE": 1, "D": 0},)),
@@ -136,6 +138,13 @@ def cell(name):
     return CELLS[name]
 
 
+# -----------------------------------------------------------------------------
+# Levels of the description
+# -----------------------------------------------------------------------------
+
+TOKEN = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_]*|[01]|[!&|^()])")
+
+
 def input_steps(cell, vectors, owner):
     """Input levels after each vector, a pin keeping its level until it is set again."""
     if not vectors:
@@ -153,3 +162,110 @@ def input_steps(cell, vectors, owner):
             raise CharacterizationError(f"{cell.name} {owner}: {', '.join(unset)} left unset")
         steps.append(levels)
     return tuple(steps)
+
+
+def tokens(expression):
+    text, position, found = expression.strip(), 0, []
+    while position < len(text):
+        match = TOKEN.match(text, position)
+        if match is None:
+            raise CharacterizationError(f"function {expression!r} cannot be read at {text[position:]!r}")
+        found.append(match.group(1))
+        position = match.end()
+    return found
+
+
+def evaluate(expression, levels):
+    """Value 0 or 1 of a function with !, &, ^, | and parentheses over named levels."""
+    items = tokens(expression)
+    if not items:
+        raise CharacterizationError("empty function")
+    position = 0
+
+    def primary():
+        nonlocal position
+        if position >= len(items):
+            raise CharacterizationError(f"function {expression!r} ends early")
+        item = items[position]
+        position += 1
+        if item == "!":
+            return 1 - primary()
+        if item == "(":
+            value = either()
+            if position >= len(items) or items[position] != ")":
+                raise CharacterizationError(f"function {expression!r} has an open parenthesis")
+            position += 1
+            return value
+        if item in ("0", "1"):
+            return int(item)
+        if item in levels:
+            return levels[item]
+        raise CharacterizationError(f"function {expression!r} names {item}, whose level is not known")
+
+    def both():
+        nonlocal position
+        value = primary()
+        while position < len(items) and items[position] == "&":
+            position += 1
+            value &= primary()
+        return value
+
+    def differ():
+        nonlocal position
+        value = both()
+        while position < len(items) and items[position] == "^":
+            position += 1
+            value ^= both()
+        return value
+
+    def either():
+        nonlocal position
+        value = differ()
+        while position < len(items) and items[position] == "|":
+            position += 1
+            value |= differ()
+        return value
+
+    value = either()
+    if position != len(items):
+        raise CharacterizationError(f"function {expression!r} has {items[position]!r} left over")
+    return value
+
+
+def output_levels(cell, steps, owner):
+    """Level of each output after the input steps, a latch keeping the data of its last open step."""
+    levels = dict(steps[-1])
+    latch = cell.latch
+    if latch is not None:
+        stored = None
+        for step in steps:
+            if evaluate(latch.enable, step):
+                stored = evaluate(latch.data_in, step)
+        if stored is None:
+            raise CharacterizationError(f"{cell.name} {owner} does not open the latch, "
+                                        "so its stored value is not known")
+        levels[latch.state] = stored
+        levels[latch.inverted] = 1 - stored
+    return {pin: evaluate(function, levels) for pin, function in cell.outputs.items()}
+
+
+def check_when(cell, when, inputs, outputs, owner):
+    """Each literal of the condition must agree with the levels that the vectors reach."""
+    known = {**inputs, **outputs}
+    for literal in when.split("&"):
+        name = literal.strip().lstrip("!")
+        if name not in known:
+            raise CharacterizationError(f"{cell.name} {owner} names {name!r}, "
+                                        "which is neither an input nor an output")
+        level = 0 if literal.strip().startswith("!") else 1
+        if known[name] != level:
+            raise CharacterizationError(f"{cell.name} {owner}: "
+                                        f"its vectors leave {name} at {known[name]}")
+
+
+def settled_levels(cell, vectors, when, owner):
+    """Input steps and output levels of the vectors, which must meet the condition."""
+    steps = input_steps(cell, vectors, owner)
+    outputs = output_levels(cell, steps, owner)
+    check_when(cell, when, steps[-1], outputs, owner)
+    return steps, outputs

@@ -2,12 +2,11 @@
 # leakage.py    supply power of every static state
 # =============================================================================
 
-import re
 from pathlib import Path
 
 from sidelatch import ngspice
 from sidelatch.characterize import grid
-from sidelatch.characterize.cells import input_steps
+from sidelatch.characterize.cells import input_steps, settled_levels
 from sidelatch.characterize.netlist import GROUND_PORTS, SUPPLY_PORTS
 from sidelatch.characterize.netlist import ports as netlist_ports
 from sidelatch.characterize.session import CharacterizationError, Session
@@ -30,118 +29,23 @@ RAIL_SHARE = 0.1
 DRIFT       = "drift"
 DRIFT_LIMIT = 0.01
 
-TOKEN = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_]*|[01]|[!&|^()])")
-
 
 # -----------------------------------------------------------------------------
-# Logic of the cell description
+# Levels of each state
 # -----------------------------------------------------------------------------
 
-def tokens(expression):
-    text, position, found = expression.strip(), 0, []
-    while position < len(text):
-        match = TOKEN.match(text, position)
-        if match is None:
-            raise CharacterizationError(f"function {expression!r} cannot be read at {text[position:]!r}")
-        found.append(match.group(1))
-        position = match.end()
-    return found
-
-
-def evaluate(expression, levels):
-    """Value 0 or 1 of a function with !, &, ^, | and parentheses over named levels."""
-    items = tokens(expression)
-    if not items:
-        raise CharacterizationError("empty function")
-    position = 0
-
-    def primary():
-        nonlocal position
-        if position >= len(items):
-            raise CharacterizationError(f"function {expression!r} ends early")
-        item = items[position]
-        position += 1
-        if item == "!":
-            return 1 - primary()
-        if item == "(":
-            value = either()
-            if position >= len(items) or items[position] != ")":
-                raise CharacterizationError(f"function {expression!r} has an open parenthesis")
-            position += 1
-            return value
-        if item in ("0", "1"):
-            return int(item)
-        if item in levels:
-            return levels[item]
-        raise CharacterizationError(f"function {expression!r} names {item}, whose level is not known")
-
-    def both():
-        nonlocal position
-        value = primary()
-        while position < len(items) and items[position] == "&":
-            position += 1
-            value &= primary()
-        return value
-
-    def differ():
-        nonlocal position
-        value = both()
-        while position < len(items) and items[position] == "^":
-            position += 1
-            value ^= both()
-        return value
-
-    def either():
-        nonlocal position
-        value = differ()
-        while position < len(items) and items[position] == "|":
-            position += 1
-            value |= differ()
-        return value
-
-    value = either()
-    if position != len(items):
-        raise CharacterizationError(f"function {expression!r} has {items[position]!r} left over")
-    return value
+def owner(state):
+    return f"state {state.when}"
 
 
 def input_levels(cell, state):
     """Input levels after each vector of the state."""
-    return input_steps(cell, state.vectors, f"state {state.when}")
+    return input_steps(cell, state.vectors, owner(state))
 
 
 def output_levels(cell, state):
-    """Level of each output at the end of the state's vectors."""
-    steps = input_levels(cell, state)
-    levels = dict(steps[-1])
-    latch = cell.latch
-    if latch is not None:
-        stored = None
-        for step in steps:
-            if evaluate(latch.enable, step):
-                stored = evaluate(latch.data_in, step)
-        if stored is None:
-            raise CharacterizationError(f"{cell.name} state {state.when} does not open the latch, "
-                                        "so its stored value is not known")
-        levels[latch.state] = stored
-        levels[latch.inverted] = 1 - stored
-    outputs = {pin: evaluate(function, levels) for pin, function in cell.outputs.items()}
-    check_when(cell, state, steps[-1], outputs)
-    return outputs
-
-
-def check_when(cell, state, inputs, outputs):
-    """The condition of the state must agree with the levels the vectors reach."""
-    known = {**inputs, **outputs}
-    for literal in state.when.split("&"):
-        name = literal.strip().lstrip("!")
-        if name not in known:
-            raise CharacterizationError(f"{cell.name} state {state.when} names {name!r}, "
-                                        "which is neither an input nor an output")
-        level = 0 if literal.strip().startswith("!") else 1
-        if known[name] != level:
-            raise CharacterizationError(f"{cell.name} state {state.when}: "
-                                        f"its vectors leave {name} at {known[name]}")
+    """Level of each output at the end of the state's vectors, which must meet its condition."""
+    return settled_levels(cell, state.vectors, state.when, owner(state))[1]
 
 
 # -----------------------------------------------------------------------------

@@ -209,14 +209,24 @@ def read_result(path, description, corner):
         if len(found) != 1:
             raise result.fault("leakage", f"{len(found)} entries of state {state.when}, not 1")
         key = f"leakage[{found[0]}]"
-        leakage.append((state.when, result.value(result.field(entries[found[0]], "power", key), f"{key}.power")))
+        leakage.append((state.when, result.value(result.field(entries[found[0]], "power", key), f"{key}.power",
+                                                 positive=True)))
 
-    max_capacitance = {pin: result.value(result.field(data["max_capacitance"], pin, "max_capacitance"),
-                                         f"max_capacitance.{pin}", positive=True)
-                       for pin in description.outputs}
-    max_transition = {pin: result.value(result.field(data["max_transition"], pin, "max_transition"),
-                                        f"max_transition.{pin}", positive=True)
-                      for pin in (*description.inputs, *description.outputs)}
+    # limits within the table axes
+    max_capacitance = {}
+    for pin in description.outputs:
+        key = f"max_capacitance.{pin}"
+        value = result.value(result.field(data["max_capacitance"], pin, "max_capacitance"), key)
+        if not loads[0] < value <= loads[-1]:
+            raise result.fault(key, f"{value!r} pF is off the loads, over {loads[0]:g} pF and up to {loads[-1]:g} pF")
+        max_capacitance[pin] = value
+    max_transition = {}
+    for pin in (*description.inputs, *description.outputs):
+        key = f"max_transition.{pin}"
+        value = result.value(result.field(data["max_transition"], pin, "max_transition"), key)
+        if not 0 < value <= max(slews):
+            raise result.fault(key, f"{value!r} ns is off the slews, over 0 ns and up to {max(slews):g} ns")
+        max_transition[pin] = value
 
     return {"slews": slews, "loads": loads, "arcs": arcs, "hidden": hidden, "capacitance": capacitance,
             "leakage": leakage, "max_capacitance": max_capacitance, "max_transition": max_transition}

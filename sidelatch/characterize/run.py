@@ -10,6 +10,7 @@ import threading
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
+from decimal import ROUND_FLOOR, Decimal
 from pathlib import Path
 
 from sidelatch import corners as corner_table
@@ -25,6 +26,8 @@ OUT      = ROOT / "build" / "characterize"
 FRAGMENT_KEYS = ("arcs", "hidden", "capacitance", "leakage")
 ARC_TABLES    = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_energy", "fall_energy")
 HIDDEN_TABLES = ("rise_energy", "fall_energy")
+SLEW_TABLES   = ("rise_transition", "fall_transition")
+LIMIT_DIGITS  = 6
 
 # Failures of a session or its tables, as opposed to faults of the program.
 FAILURES = (ngspice.SimulationError, CharacterizationError, ValueError, KeyError, OSError)
@@ -188,6 +191,51 @@ def display(path):
         return str(path)
 
 
+# -----------------------------------------------------------------------------
+# Output limits
+# -----------------------------------------------------------------------------
+
+def round_down(value, digits=LIMIT_DIGITS):
+    """Positive value cut down to its leading digits."""
+    # Round to 12 digits first, so that float noise of a crossing on a round load
+    # (0.08399999999999999 for 0.084) does not take off a whole last digit.
+    exact = Decimal(repr(value))
+    exact = exact.quantize(Decimal(1).scaleb(exact.adjusted() - 11))
+    return float(exact.quantize(Decimal(1).scaleb(exact.adjusted() - digits + 1), rounding=ROUND_FLOOR))
+
+
+def crossing(loads, values, limit):
+    """Load at which the row, linear between loads, first rises above limit; None if it stays within."""
+    for index in range(1, len(loads)):
+        before, after = values[index - 1], values[index]
+        if after > limit:
+            share = (limit - before) / (after - before)
+            return loads[index - 1] + share * (loads[index] - loads[index - 1])
+    return None
+
+
+def max_capacitance(arcs, loads, limit, pin):
+    """Largest load at which every transition of the output stays within limit (pF)."""
+    found = loads[-1]
+    for arc in arcs:
+        if arc["output"] != pin:
+            continue
+        for name in SLEW_TABLES:
+            for row, values in enumerate(arc[name]):
+                if values[0] > limit:
+                    raise CharacterizationError(
+                        f"output {pin}: {arc['related']}-{pin} {name} at slew {grid.SLEWS[row]:g} ns is "
+                        f"{values[0]:g} ns at the first load {loads[0]:g} pF, over max_transition {limit:g} ns")
+                load = crossing(loads, values, limit)
+                if load is not None:
+                    found = min(found, load)
+    found = round_down(found)
+    if found <= loads[0]:
+        raise CharacterizationError(f"output {pin}: transitions reach max_transition {limit:g} ns at "
+                                    f"{found:g} pF, not above the first load {loads[0]:g} pF")
+    return found
+
+
 def merge(cell, corner, netlist, outcomes):
     """Result of one cell and corner from the fragments of its groups."""
     loads = list(grid.loads(cell.drive))
@@ -236,6 +284,9 @@ def merge(cell, corner, netlist, outcomes):
                                     "differ from the description")
     check_table("leakage", [state.get("power") for state in states], len(cell.leakage))
 
+    transition = {pin: slews[-1] for pin in (*cell.inputs, *cell.outputs)}
+    capacitance_limit = {pin: max_capacitance(arcs, loads, transition[pin], pin) for pin in cell.outputs}
+
     return {
         "cell":            cell.name,
         "corner":          corner.name,
@@ -249,8 +300,8 @@ def merge(cell, corner, netlist, outcomes):
         "hidden":          hidden,
         "capacitance":     {pin: capacitance[pin] for pin in cell.capacitance},
         "leakage":         states,
-        "max_capacitance": {pin: loads[-1] for pin in cell.outputs},
-        "max_transition":  {pin: slews[-1] for pin in (*cell.inputs, *cell.outputs)},
+        "max_capacitance": capacitance_limit,
+        "max_transition":  transition,
         "sessions":        [{"group": outcome.job.group, "seconds": round(outcome.seconds, 1)}
                             for outcome in outcomes],
     }

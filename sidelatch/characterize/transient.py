@@ -2,13 +2,12 @@
 # transient.py    delay, slew, energy and capacitance of one input pin
 # =============================================================================
 
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
 from sidelatch import ngspice
 from sidelatch.characterize import grid
-from sidelatch.characterize.cells import input_steps
+from sidelatch.characterize.cells import input_steps, settled_levels
 from sidelatch.characterize.netlist import GROUND_PORTS, SUPPLY_PORTS
 from sidelatch.characterize.netlist import ports as netlist_ports
 from sidelatch.characterize.session import CharacterizationError, Session
@@ -99,6 +98,12 @@ def check_start(cell, steps, pin, direction, owner):
         raise CharacterizationError(f"{cell.name} {owner}: {pin} is at {steps[-1][pin]} before its {direction}")
 
 
+def check_condition(cell, when, vectors, owner):
+    """A condition, where one is given, must hold at the levels after the vectors."""
+    if when:
+        settled_levels(cell, vectors, when, f"{owner} when {when}")
+
+
 def side_loads(cell, measured=""):
     nominal = grid.nominal_load(cell.drive)
     return tuple((output, nominal) for output in cell.outputs if output != measured)
@@ -121,6 +126,7 @@ def arc_set(cell, index, label, arc):
         owner = f"arc {label} {edge}"
         steps = input_steps(cell, stimulus.vectors, owner)
         check_start(cell, steps, arc.related, stimulus.direction, owner)
+        check_condition(cell, arc.when, stimulus.vectors, owner)
         probes[edge] = tuple(Probe(f"a{index}{edge[0]}{slot}", steps, arc.related, stimulus.direction,
                                    arc.output, side_loads(cell, arc.output))
                              for slot in range(len(grid.loads(cell.drive))))
@@ -130,6 +136,7 @@ def arc_set(cell, index, label, arc):
 def toggle_set(cell, prefix, label, when, vectors, pin):
     """A probe for each ramp of the pin, the second after one more vector that sets the pin."""
     steps = input_steps(cell, vectors, label)
+    check_condition(cell, when, vectors, label)
     start = steps[-1][pin]
     first, second = ("fall", "rise") if start else ("rise", "fall")
     flipped = steps + ({**steps[-1], pin: 1 - start},)
@@ -311,16 +318,17 @@ def arc_lines(cell, entry, edge, probe, run, point, supply):
     low, high = (grid.SLEW_LOW, grid.SLEW_HIGH) if edge == "rise" else (grid.SLEW_HIGH, grid.SLEW_LOW)
     middle = grid.DELAY_THRESHOLD * supply
     delay, transition, charge, swing = (f"{key}_{probe.name}" for key in ("d", "t", "q", "w"))
+    # Echo each value right after its measure, so that a failed measure names its own point.
     return [
         f"meas tran {delay} trig {crossing(related, middle, probe.direction, start)}"
         f" targ {crossing(output, middle, edge, start)}",
+        echo(cell, f"{label}.cell_{edge}", point, delay),
         f"meas tran {transition} trig {crossing(output, low * supply, edge, start)}"
         f" targ {crossing(output, high * supply, edge, start)}",
-        *difference(charge, f"qr_{probe.name}", start, end),
-        *difference(swing, f"v({output})", start, end),
-        echo(cell, f"{label}.cell_{edge}", point, delay),
         echo(cell, f"{label}.{edge}_transition", point, transition),
+        *difference(charge, f"qr_{probe.name}", start, end),
         echo(cell, f"{label}.{edge}_charge", point, charge),
+        *difference(swing, f"v({output})", start, end),
         echo(cell, f"{label}.{edge}_swing", point, swing),
     ]
 

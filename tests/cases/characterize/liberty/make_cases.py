@@ -6,11 +6,17 @@
 
 import re
 import json
+import sys
 from pathlib import Path
+
+# Put this checkout first on the path, because an installed sidelatch may be another copy.
+ROOT = Path(__file__).resolve().parents[4]
+sys.path.insert(0, str(ROOT))
+
 from sidelatch.characterize import cells, grid
 from sidelatch import corners
 
-OUT = Path("tests/cases/characterize/liberty")
+OUT = ROOT / "tests" / "cases" / "characterize" / "liberty"
 
 # delay = intrinsic + slew share * slew + resistance * load, with a small bend in slew
 ARCS = {
@@ -24,7 +30,9 @@ ARCS = {
                                   rise_transition=(0.030, 0.03, 7.1), fall_transition=(0.025, 0.02, 5.2),
                                   rise_energy=(0.0083, 0.0017, -0.0012), fall_energy=(0.0079, 0.0014, 0.0005)),
 }
-HIDDEN = {("si_dlxtp_1", "D"): (0.00142, 0.00118), ("si_dlxtp_1", "GATE"): (0.00318, 0.00287)}
+HIDDEN = {("si_dlxtp_1", "D", "!GATE"):   (0.00142, 0.00118),
+          ("si_dlxtp_1", "GATE", "!D&!Q"): (0.00318, 0.00287),
+          ("si_dlxtp_1", "GATE", "D&Q"):   (0.00341, 0.00302)}
 CAPACITANCE = {"A": (0.00652, 0.00631), "D": (0.00187, 0.00179), "GATE": (0.00243, 0.00236)}
 LEAKAGE = {"si_clkbuf_4": (0.6214, 0.3528),
            "si_dlxtp_1": (0.3871, 0.6402, 0.2955, 0.9127, 0.5316, 0.4483)}
@@ -52,7 +60,7 @@ for corner in corners.corners().values():
             arcs.append(entry)
         hidden = []
         for item in description.hidden:
-            rise, fall = HIDDEN[description.name, item.pin]
+            rise, fall = HIDDEN[description.name, item.pin, item.when]
             hidden.append({"pin": item.pin, "when": item.when,
                            "rise_energy": [round(energy_scale * (rise + 0.0004 * slew), 7) for slew in grid.SLEWS],
                            "fall_energy": [round(energy_scale * (fall + 0.0003 * slew), 7) for slew in grid.SLEWS]})
@@ -77,4 +85,4 @@ for corner in corners.corners().values():
         text = json.dumps(result, indent=1)
         text = re.sub(r"\[\s*([-\d.e, \n]+?)\s*\]", lambda m: "[" + " ".join(m[1].split()) + "]", text)
         path.write_text(text + "\n")
-        print(path)
+        print(path.relative_to(ROOT))
