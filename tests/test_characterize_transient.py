@@ -168,6 +168,22 @@ def test_capacitance_shares_the_hidden_probes_of_the_same_vectors():
     assert "xcr " in buffer and "xcf " in buffer
 
 
+def test_each_measure_is_echoed_before_the_next_one():
+    # A failed measure is reported with the next tagged line, which must be its own.
+    measure = re.compile(r"^meas tran (\w+) ")
+    echoed  = re.compile(r"^echo SLPOINT \S+ (\S+) (\S+) ok \$&(\w+)$")
+    lines = session().deck.splitlines()
+    wrong = []
+    for index, line in enumerate(lines):
+        match = measure.match(line)
+        if match is None:
+            continue
+        first = next(echoed.match(text) for text in lines[index + 1:] if echoed.match(text))
+        if first[3] != re.sub(r"_[ab]$", "", match[1]):
+            wrong.append(f"{match[1]} reported as {first[1]} {first[2]}")
+    assert not wrong, f"{len(wrong)} measures, first {wrong[:3]}"
+
+
 # -----------------------------------------------------------------------------
 # Runs
 # -----------------------------------------------------------------------------
