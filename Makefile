@@ -92,7 +92,7 @@ $(MODELS) &: $(BUILD)/lib/sidelatch__$(TYPICAL).lib sidelatch/characterize/veril
 	$(PYTHON) -m sidelatch.characterize.verilog --liberty $< --out $(BUILD)/verilog
 
 $(BUILD)/benches/balance.sp: $(wildcard sidelatch/benches/*.py) sidelatch/characterize/cells.py sidelatch/characterize/grid.py \
-                            sidelatch/cells.py sidelatch/cdl.py $(CONFIG) $(CELLS:%=layout/plans/%.py) | $(STAMP)
+                            sidelatch/cells.py sidelatch/cdl.py $(CONFIG) $(CELLS:%=layout/plans/%.py) $(RESULTS) | $(STAMP)
 	@mkdir -p $(@D)
 	$(PYTHON) -m sidelatch.benches.balance -o $@
 

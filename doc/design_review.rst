@@ -86,14 +86,15 @@ signoff/pending that keep it open.
        constraint tables have no load axis, so static timing shows slack on
        data that the latch loses.
      - Silent timing failure.
-     - Constraints are characterised at the largest table load, and
-       max_capacitance on Q is set to that load (sections 3.2 and 6).
-     - The setup-against-load study, and a latch bench case at the largest
-       load.
-     - Neither is written yet, and constraint characterisation is a later
-       part. Pending as release:study:latch_sizing, whose row names the
-       setup-against-load sweep, and release:view:liberty. Section 2.2 shows the same load dependence for
-       storage.
+     - Constraints were to be characterised at the largest table load. R12
+       replaced that fix: the setup, hold and GATE width tables carry the
+       load on Q as an axis, and max_capacitance on Q is the load rule's
+       (sections 3.2 and 6).
+     - The tests and runs of R12 and R13, and the setup-against-load
+       study.
+     - si_dlxtp_1 is covered as R12 and R13 say. The study is not run yet:
+       pending as release:study:latch_sizing, whose row names the
+       setup-against-load sweep.
    * - R6
      - The error network of three OR levels is slower than the data path
        that it reports on.
@@ -205,10 +206,15 @@ section until their own descriptions exist.
      - No minimum pulse width is measured or written, though storage depends
        on the load (sections 3.2, 3.3 and 6).
      - Silent wrong storage.
-     - Holds for si_dlxtp_1 at schematic level (section 2.2). The
-       characteriser writes delay, energy, leakage and capacitance tables
-       but no constraint or pulse width yet, and the case is named in the
-       pending rows release:view:liberty and release:view:verilog.
+     - Holds for si_dlxtp_1 at schematic level (section 2.2) and on its
+       extracted netlist. The characteriser now finds the least GATE high
+       and low widths at three GATE slews and three loads on Q, storing
+       both values, and writes them as a min_pulse_width group against the
+       load and as $width checks (section 2.2). signoff's arcs check
+       simulates the high width at its first entry; the low width is
+       compared with a second simulation in
+       tests/test_constraint_checks.py. The CLK widths of the flip-flops
+       wait for si_edff_1, whose pending row names them.
    * - 3
      - ERR of si_edff cannot meet the 10% balance row with its delays as
        defined (sections 7 and 8).
@@ -248,8 +254,8 @@ old value, and neither the setup check nor the hold check sees it.
 
 The case was simulated on the schematic netlist of si_dlxtp_1 with the study
 pulse_width. It bisects the least GATE high width that stores each data value
-with 5 fF and with 150 fF on Q, the largest table load for drive 1
-(architecture section 6). ``make study-pulse-width`` writes the method of the
+with 5 fF and with 150 fF on Q, the largest load per unit of drive of the
+table grid (architecture section 6). ``make study-pulse-width`` writes the method of the
 study, the run that made its figures and the least widths to
 doc/studies/pulse_width.rst, and the figures are not repeated here.
 
@@ -260,13 +266,25 @@ still shows the old one, and the old value is restored. The least width at
 doc/studies/pulse_width.rst). The GATE low width and the CLK widths of the
 flip-flops have not been simulated.
 
-The characteriser must follow the rules below when it is built.
+The characteriser follows the rules below, of which the first replaced the
+earlier rule of a single width at the largest table load (R12).
 
 1. The least high and low widths of GATE (latches) and of CLK (flip-flops)
-   are measured at the largest table load, with correct storage of both data
-   values as the criterion.
-2. They are written as min_pulse_width in Liberty and as $width checks in the
-   Verilog models.
+   are tabled against the GATE or CLK slew and three loads on Q, with correct
+   storage of both data values as the criterion, and the larger of the two
+   is the table entry.
+2. They are written as a min_pulse_width timing group in Liberty and as
+   $width checks in the Verilog models, at the nominal load.
+
+A high pulse counts when the value on D is stored. A low pulse counts when
+D, moving to the other value in the middle of the pulse, is held off Q until
+GATE rises: Q crosses 50% no sooner than 2 ps before the GATE-to-Q delay of a
+long low pulse. A low pulse that is too short lets D through T1 before it has
+closed, and Q leads by 10 ps to 40 ps. Two other rules were tried on the
+extracted netlist and not used: Q staying on its side of 50% until GATE
+rises passes at every width, since Q cannot follow D within a short pulse,
+and a lead of 5% of the delay passes at every width at the largest load,
+where 5% is more than the lead.
 
 2.3 Balance of ERR in si_edff
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -287,3 +305,132 @@ The balance bench must follow the rules below when it is built.
 2. The 10% limit of balance.skew_pct is kept for that pair.
 3. The window-close table (ERR cell_rise from CLK) serves timing only, and is
    checked by the window bench as in R8.
+
+3. Findings on the Load Rule and the si_edff Trial
+--------------------------------------------------
+
+Design Review of the Architecture, sections 4 and 5, gives findings R12 to
+R21: R12 to R15 from a review of the latch load rule and the si_edff output
+stage, R16 to R21 from a schematic-level trial of si_edff and a review of its
+timing. R12 and R13 concern si_dlxtp_1 and are covered now. R14 to R19 belong
+to si_edff and R20 and R21 to the block, and their rows name the pending rows
+that keep them open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 22 22 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - R12
+     - A latch hold written at the largest load is about 130 ps earlier
+       than the hold at 0.5 fF, so data that changes up to 128 ps before
+       GATE falls is taken at a light load while static timing shows no
+       violation.
+     - Silent wrong capture.
+     - Setup, hold and GATE width tables carry the load on Q as an axis
+       (related_output_pin Q, related_out_total_output_net_capacitance, the
+       smallest, a middle and the largest table load), so that OpenSTA
+       applies each by the load of the net.
+     - tests/test_constraint_checks.py places data at the characterised
+       setup and hold of the smallest and of the largest load, each at its
+       own load, and reads the setup and hold tables at both loads, which
+       must differ by more than the 1 ps search step. signoff's arcs check
+       simulates each setup and hold entry that it draws at its own load.
+       tests/test_liberty.py runs OpenSTA at two loads.
+     - si_dlxtp_1 carries the tables at tt_025C_1v80 and ss_100C_1v60 and
+       passes signoff's liberty and arcs checks at both corners.
+   * - R13
+     - A setup or width found at the heavy load still stores 30% short of
+       it at 0.5 fF, which signoff's arcs check rejects as too much.
+     - CI red on a central cell.
+     - The load axis of R12.
+     - signoff's arcs check on si_dlxtp_1 (the cell works at each setup,
+       hold and pulse width, and is disturbed 30% short of it), and later
+       on si_dlxtp_4.
+     - si_dlxtp_1 passes at both corners. si_dlxtp_4 is pending as
+       release:cell:si_dlxtp_4.
+   * - R14
+     - A CLK width set by the detection window cannot be shown by a
+       steady-data trial, since a trial 30% short still stores with ERR
+       low.
+     - CI red at the si_edff step.
+     - min_pulse_width is the storage width; the high phase that detection
+       needs is checked by the window bench against the block clock and
+       stated in the datasheet.
+     - The window bench, and signoff's pulse-width trial.
+     - Belongs to si_edff, not drawn yet. Pending as
+       release:cell:si_edff_1 and release:study:detection_window.
+   * - R15
+     - A drive-scaled output inverter on the slave node moves the XOR timing
+       of si_edff, and ERR glitches for up to 76 ps in a legal capture.
+     - Broken ERR in legal operation.
+     - Q is driven through a first stage of one size in every drive, then
+       the scaled stage, and ERR must not move by more than 10% of the
+       supply in a legal capture.
+     - The window bench's largest ERR excursion per drive and corner, and
+       signoff's setup and hold trials.
+     - Belongs to si_edff. Pending as release:cell:si_edff_1,
+       release:cell:si_edff_2 and release:cell:si_edff_4.
+   * - R16
+     - ERR rises after the window closes, not from the arrival of the data.
+     - Wrong tables and behaviour table.
+     - The behaviour table and the ERR arcs say that ERR rises after the
+       window closes.
+     - The window bench's ERR rise against the arrival.
+     - Belongs to si_edff. Pending as release:cell:si_edff_1 and
+       sidelatch:spec:error_arcs_match_simulation.
+   * - R17
+     - The latest ERR rise has no bound, and late data near the D-side
+       close is lost with no error.
+     - Silent wrong result.
+     - detection_window_close ends a resolution margin before the D-side
+       close, and the datasheet states the lost band.
+     - The window bench, and a late run that lands data at
+       detection_window_close.
+     - Belongs to si_edff and the block. Pending as
+       release:cell:si_edff_1, sidelatch:spec:detection_window_width and
+       release:bench:late_data_error.
+   * - R18
+     - A hold set to the window width is shorter than the D-side close, so
+       a change at that hold still raises ERR.
+     - Silent false error.
+     - hold_rising is the D-side close measured by the window bench.
+     - signoff's hold trial on si_edff (disturbed 30% inside).
+     - Belongs to si_edff. Pending as release:cell:si_edff_1.
+   * - R19
+     - The least CLK widths must cover the shadow latch and the delay chain
+       as well as the main flip-flop, or ERR rises in a legal capture at a
+       clock that static timing accepts.
+     - CI red at the si_edff step, or false errors.
+     - Both widths cover the main flip-flop and the shadow latch with ERR
+       low; the phases that detection needs are measured by the window
+       bench.
+     - signoff's pulse-width trials and the window bench.
+     - Belongs to si_edff. Pending as release:cell:si_edff_1.
+   * - R20
+     - An or4 in front of the group register does not fit the late period,
+       so errors are lost.
+     - Lost errors.
+     - Each ERR is registered first and the registered bits are OR-ed
+       (architecture section 10).
+     - Block STA on the ERR arcs, and the late run at
+       detection_window_close.
+     - Belongs to the block, not built yet. Pending as
+       release:block:central_cells_routed, sidelatch:routed and
+       release:bench:late_data_error.
+   * - R21
+     - Hold repair from the kit's tables lands padded paths inside the
+       window at ss, which raises false errors on correct cycles.
+     - False errors on correct cycles.
+     - HOLD_SLACK_MARGIN of at least 10% of the largest si_edff hold in the
+       block's config.mk, and the late-data bench prints the earliest
+       arrival at each si_edff D against its close.
+     - The late-data bench's on-time run and its arrival report.
+     - Belongs to the block. Pending as release:block:proof_adder_routed,
+       release:bench:late_data_error and
+       sidelatch:spec:on_time_data_leaves_error_clear.

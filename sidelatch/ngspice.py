@@ -10,9 +10,16 @@ import subprocess
 from pathlib import Path
 
 TAG              = "SLPOINT"
+MARK             = "SLMARK"
 MAXIMUM_POINTS   = 2000
+MAXIMUM_STEPS    = 1000
+EXIT_READS       = 10000
 DEFAULT_PDK_ROOT = "/opt/pdk"
 DEFAULT_KIT      = "sky130A"
+
+# Commands of one step stay below the pipe capacity (64 KiB), so that writing
+# them cannot block while ngspice waits for its own output to be read.
+MAXIMUM_COMMAND_BYTES = 32768
 
 SPICE_INIT = """\
 * =============================================================================
@@ -26,6 +33,9 @@ set num_threads=1
 FAILED_MEASURE = re.compile(r"^\s*meas(ure)?\b.*\bfailed\b", re.IGNORECASE)
 ERROR_LINE     = re.compile(r"^\s*error\b|\bfailed\b", re.IGNORECASE)
 INCLUDE_LINE   = re.compile(r"^\s*\.(lib|include|inc)\s+(\S+)", re.IGNORECASE)
+CONTROL_LINE   = re.compile(r"^\s*\.control\b", re.IGNORECASE | re.MULTILINE)
+PROMPT         = re.compile(r"^\s*ngspice \d+ -> ")
+ABORT_LINE     = re.compile(r"no such command|timestep too small|\baborted\b", re.IGNORECASE)
 
 
 class SimulationError(RuntimeError):
@@ -91,6 +101,138 @@ def run(deck, folder, study, points, interval, ngspice="ngspice"):
         last = " | ".join(result.stderr.strip().splitlines()[-3:])
         raise SimulationError(f"ngspice exited with code {result.returncode} in {folder}: {last}")
     return parse(result.stdout, result.stderr, study, points, interval)
+
+
+# -----------------------------------------------------------------------------
+# Pipe session
+# -----------------------------------------------------------------------------
+
+class Interactive:
+    """One ngspice process in pipe mode, driven a step at a time."""
+
+    def __init__(self, deck, folder, study, ngspice="ngspice", steps=MAXIMUM_STEPS):
+        self.deck       = deck
+        self.folder     = Path(folder)
+        self.study      = study
+        self.ngspice    = ngspice
+        self.steps      = steps
+        self.count      = 0
+        self.transcript = []
+        self.process    = None
+
+    def __enter__(self):
+        if CONTROL_LINE.search(self.deck):
+            raise SimulationError(f"deck of {self.folder} holds a .control section")
+        check_included_files(self.deck, self.folder)
+        binary = shutil.which(self.ngspice)
+        if binary is None:
+            raise SimulationError(f"ngspice binary {self.ngspice!r} not found")
+
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / ".spiceinit").write_text(SPICE_INIT)
+        (self.folder / "deck.sp").write_text(self.deck)
+        environment = dict(os.environ, OMP_NUM_THREADS="1")
+        self.process = subprocess.Popen([binary, "-p", "deck.sp"], cwd=self.folder, env=environment,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True, errors="replace")
+        try:
+            for line in self._exchange([], 0):
+                if ERROR_LINE.search(line) or ABORT_LINE.search(line):
+                    raise SimulationError(f"ngspice reported an error loading {self.folder / 'deck.sp'}: "
+                                          f"{line.strip()}")
+        except BaseException:
+            self.close()
+            raise
+        return self
+
+    def __exit__(self, kind, error, trace):
+        self.close()
+        return False
+
+    def step(self, commands, points, interval):
+        """Send the command lines of one step and return {(arc, point): value}."""
+        if self.process is None:
+            raise SimulationError(f"no ngspice session is open in {self.folder}")
+        self.count += 1
+        where = f"step {self.count} in {self.folder}"
+        if self.count > self.steps:
+            raise SimulationError(f"{where}: more than {self.steps} steps")
+        lines = self._exchange(commands, self.count)
+
+        try:
+            for line in lines:
+                if FAILED_MEASURE.search(line):
+                    raise SimulationError(f"measure failed: {line.strip()}")
+            for line in lines:
+                if ERROR_LINE.search(line) or ABORT_LINE.search(line):
+                    raise SimulationError(f"ngspice reported an error: {line.strip()}")
+            tagged = "\n".join(line for line in lines if TAG in line)
+            return parse(tagged, "", self.study, points, interval)
+        except SimulationError as error:
+            raise SimulationError(f"{where}: {error}") from None
+
+    def close(self):
+        """Quit ngspice, write output.txt and kill the process if it is still there."""
+        process, self.process = self.process, None
+        if process is None:
+            return
+        try:
+            if process.poll() is None:
+                try:
+                    process.stdin.write("quit\n")
+                    process.stdin.flush()
+                except OSError:
+                    pass
+            try:
+                process.stdin.close()
+            except OSError:
+                pass
+            for _ in range(EXIT_READS):
+                line = process.stdout.readline()
+                if not line:
+                    break
+                self.transcript.append(line)
+        finally:
+            if process.poll() is None:
+                process.kill()
+            process.wait()
+            process.stdout.close()
+            (self.folder / "output.txt").write_text("".join(self.transcript))
+
+    def _exchange(self, commands, number):
+        """Send commands and a marker, and return the lines written before the marker."""
+        if isinstance(commands, str):
+            commands = commands.splitlines()
+        if any(MARK in line for line in commands):
+            raise SimulationError(f"step {number} in {self.folder}: a command holds the marker {MARK}")
+        marker = f"{MARK} {number}"
+        text   = "".join(f"{line}\n" for line in commands) + f"echo {marker}\n"
+        size   = len(text.encode())
+        if size > MAXIMUM_COMMAND_BYTES:
+            raise SimulationError(f"step {number} in {self.folder}: commands of {size} bytes, "
+                                  f"the limit is {MAXIMUM_COMMAND_BYTES}")
+        sent = {line.strip() for line in text.splitlines()}
+
+        try:
+            self.process.stdin.write(text)
+            self.process.stdin.flush()
+        except OSError:
+            pass
+
+        # read up to the marker, less the echoed commands
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                last = " | ".join([entry.strip() for entry in self.transcript if entry.strip()][-5:])
+                raise SimulationError(f"ngspice ended before the end of step {number} in {self.folder}: {last}")
+            self.transcript.append(line)
+            line = line.rstrip("\n")
+            if line.strip() == marker:
+                return lines
+            if PROMPT.sub("", line).strip() in sent:
+                continue
+            lines.append(line)
 
 
 # -----------------------------------------------------------------------------

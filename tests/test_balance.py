@@ -2,6 +2,7 @@
 # test_balance.py    balance bench generator, figure lines and log reader
 # =============================================================================
 
+import json
 import os
 import re
 import shutil
@@ -94,7 +95,7 @@ def test_one_measure_pair_and_figure_line_per_arc_and_load(deck):
     chosen = balance.points(NAMES)
     expected = [(name, f"{arc.related}-{arc.output}", load)
                 for name in NAMES for arc in cells.cell(name).arcs
-                for load in grid.loads(cells.cell(name).drive)]
+                for load in cells.table_loads(balance.description(name))]
     assert [point.key for point in chosen] == expected
     assert {("si_dlxtp_1", "D-Q"), ("si_dlxtp_1", "GATE-Q")} <= {key[:2] for key in expected}
 
@@ -107,14 +108,14 @@ def test_one_measure_pair_and_figure_line_per_arc_and_load(deck):
     assert deck.count('echo "skew_pct = ') == len(chosen)
 
 
-def test_loads_are_the_grid_loads_of_the_drive(deck):
+def test_loads_are_the_table_loads_of_each_cell(deck):
     found = blocks(deck)
     assert {key[:2] for key in found} == {(point.cell, point.arc) for point in balance.points(NAMES)}
     for (cell, arc, edge), lines in found.items():
         capacitors = [line.split() for line in lines if line.startswith("c")]
         instances = [line.split() for line in lines if line.startswith("x")]
-        loads = tuple(round(float(words[3].rstrip("f")) / 1000, 6) for words in capacitors)
-        assert loads == grid.loads(cells.cell(cell).drive), (cell, arc, edge)
+        loads = tuple(round(float(words[3].rstrip("f")) / 1000, 7) for words in capacitors)
+        assert loads == cells.table_loads(balance.description(cell)), (cell, arc, edge)
         assert [words[1] for words in capacitors] == [words[-2] for words in instances]
         assert all(words[-1] == cell for words in instances)
 
@@ -165,6 +166,36 @@ def test_missing_cell_description_fails_clearly(capsys):
         balance.points(["si_clkbuf_4", "nokit_cell"])
     assert balance.main(["-o", os.devnull, "--config", str(CASES / "unknown_cell.toml")]) == 1
     assert "nokit_cell has no characterisation description" in capsys.readouterr().err
+
+
+def latch_result(folder, change=None):
+    """A result of si_dlxtp_1 with its load rule at 37.1 fF, under folder/tt_025C_1v80."""
+    result = {"loads": list(grid.loads(1, 0.0371)), "load_rule": {"limit": 0.0371}}
+    result = change(result) if change else result
+    text = result if isinstance(result, str) else json.dumps(result)
+    path = folder / corners.TYPICAL / "si_dlxtp_1.json"
+    path.parent.mkdir(parents=True)
+    path.write_text(text)
+    return folder
+
+
+def test_load_rule_cell_takes_the_loads_of_its_result(tmp_path):
+    latch = balance.description("si_dlxtp_1", latch_result(tmp_path))
+    assert cells.table_loads(latch) == grid.loads(1, 0.0371)
+    assert cells.table_loads(balance.description("si_clkbuf_4", tmp_path)) == grid.loads(4)
+
+
+@pytest.mark.parametrize("change, message", [
+    (None, "result not found.*run make timing"),
+    (lambda result: "{", "no load rule limit can be read"),
+    (lambda result: {**result, "load_rule": {}}, "no load rule limit can be read"),
+    (lambda result: {**result, "load_rule": {"limit": 0.2}}, "no load rule limit can be read"),
+    (lambda result: {**result, "loads": list(grid.loads(1))}, "do not run to the load rule limit"),
+])
+def test_load_rule_cell_without_a_usable_result_fails(tmp_path, change, message):
+    folder = tmp_path if change is None else latch_result(tmp_path, change)
+    with pytest.raises(BalanceError, match=message):
+        balance.description("si_dlxtp_1", folder)
 
 
 def test_missing_plan_fails(tmp_path, monkeypatch):

@@ -8,13 +8,13 @@ from pathlib import Path
 import pytest
 
 from sidelatch import corners
-from sidelatch.characterize import cells, transient
+from sidelatch.characterize import cells, grid, transient
 from sidelatch.characterize.session import CharacterizationError
 
 TESTS     = Path(__file__).parent
 NETLISTS  = TESTS / "cases" / "characterize" / "transient"
 TYPICAL   = corners.Corner("tt_025C_1v80", "tt", 1.80, 25.0)
-LATCH     = cells.cell("si_dlxtp_1")
+LATCH     = dataclasses.replace(cells.cell("si_dlxtp_1"), table_loads=grid.loads(1, 0.0371))
 
 
 # -----------------------------------------------------------------------------
@@ -78,7 +78,7 @@ def test_condition_that_its_vectors_meet_is_accepted():
 
 @pytest.mark.parametrize("name", sorted(cells.CELLS))
 def test_every_condition_of_the_descriptions_meets_its_vectors(name):
-    cell = cells.cell(name)
+    cell = LATCH if name == LATCH.name else cells.cell(name)
     for pin in cell.inputs:
         transient.group(cell, pin)
     assert all(entry.when for entry in cell.hidden)

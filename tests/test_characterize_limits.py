@@ -163,17 +163,46 @@ def test_worse_slew_row_sets_max_capacitance(early, late):
     assert buffer_limit({("A", "fall_transition"): table}) == 0.2
 
 
+def latch_timing(latch, limit):
+    """Outcome of flat constraint and width tables, and the load rule at limit."""
+    constraints = [{"kind": f"{kind}_falling", "pin": "D", "related": "GATE", "output": "Q", "edge": edge,
+                    "g": g, "d": d, "l": l, "value": 0.05}
+                   for kind in ("setup", "hold") for edge in ("rise", "fall")
+                   for g in range(3) for d in range(3) for l in range(3)]
+    widths = [{"kind": kind, "pin": "GATE", "output": "Q", "stored": stored, "g": g, "l": l, "value": 0.1}
+              for kind in ("high", "low") for stored in (1, 0) for g in range(3) for l in range(3)]
+    rule = {"output": "Q", "pin": "GATE", "width": 0.25, "corner": TYPICAL.name, "limit": limit,
+            "most": grid.rule_most(latch.drive)}
+    fragment = {"constraint_points": constraints, "width_points": widths}
+    return SimpleNamespace(job=SimpleNamespace(group="D-GATE.g0"), seconds=1.0, fragment=fragment), rule
+
+
 @pytest.mark.parametrize("data_arc, gate_arc", [(EARLY, LATE), (LATE, EARLY)])
 def test_worse_arc_of_an_output_sets_max_capacitance(data_arc, gate_arc):
-    # loads of si_dlxtp_1 (pF): 0.0005, 0.002, 0.005, 0.012, 0.03, 0.07, 0.15
+    # loads of si_dlxtp_1 with its rule at 150 fF (pF): 0.0005 to 0.15 in equal ratios
+    latch = run.replace(LATCH, table_loads=grid.loads(LATCH.drive, 0.15))
+    loads = cells.table_loads(latch)
+
     def table(values):
         rows = square(0.1, 7)
         rows[6] = values
         return rows
 
     transitions = {("D", "rise_transition"): table(data_arc), ("GATE", "fall_transition"): table(gate_arc)}
-    result = run.merge(LATCH, SLOW, NETLISTS / "si_dlxtp_1.spice", stand_in_outcomes(LATCH, transitions))
-    assert result["max_capacitance"] == {"Q": 0.05}
+    timing, rule = latch_timing(latch, 0.15)
+    outcomes = stand_in_outcomes(latch, transitions) + [timing]
+    result = run.merge(latch, SLOW, NETLISTS / "si_dlxtp_1.spice", outcomes, rule)
+    # EARLY crosses 1.5 ns halfway between the fifth and sixth loads
+    assert result["max_capacitance"] == {"Q": run.round_down(loads[4] + (loads[5] - loads[4]) / 2)}
+
+
+@pytest.mark.parametrize("limit", [0.0371, 0.15])
+def test_load_rule_limit_caps_max_capacitance(limit):
+    latch = run.replace(LATCH, table_loads=grid.loads(LATCH.drive, limit))
+    timing, rule = latch_timing(latch, limit)
+    result = run.merge(latch, SLOW, NETLISTS / "si_dlxtp_1.spice", stand_in_outcomes(latch, {}) + [timing], rule)
+    assert result["max_capacitance"] == {"Q": limit}
+    assert result["loads"][-1] == limit
 
 
 @pytest.mark.parametrize("first", [1.5000001, 2.0])
@@ -232,8 +261,10 @@ def set_leakage(value):
     return change
 
 
-LAST  = grid.loads(LATCH.drive)[-1]
-FIRST = grid.loads(LATCH.drive)[0]
+# loads of the latch case run to its load rule limit
+CASE_LOADS = json.loads((LIBERTY / TYPICAL.name / "si_dlxtp_1.json").read_text())["loads"]
+LAST       = CASE_LOADS[-1]
+FIRST      = CASE_LOADS[0]
 
 REFUSED = [
     ("load_off_axis",        set_load(0.6),                              r"max_capacitance\.Q"),
@@ -258,7 +289,7 @@ def test_liberty_refuses_limits_off_the_tables(tmp_path, change, key):
 
 
 ACCEPTED = [
-    ("load_at_last",         set_load(LAST),                             "max_capacitance : 0.1500000000"),
+    ("load_at_last",         set_load(LAST),                             f"max_capacitance : {LAST:.10f}"),
     ("load_past_first",      set_load(math.nextafter(FIRST, 1.0)),       "max_capacitance : 0.0005000000"),
     ("slew_at_last",         set_slew("Q", LIMIT),                       "max_transition : 1.5000000000"),
     ("slew_above_zero",      set_slew("D", 1e-6),                        "max_transition : 0.0000010000"),

@@ -6,6 +6,7 @@ import json
 import re
 import threading
 import time
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import pytest
@@ -23,8 +24,12 @@ SLOW     = "ss_100C_1v60"
 NAMES    = ["si_clkbuf_4", "si_dlxtp_1"]
 PROGRESS = re.compile(r"characterize: (\S+) (\S+) (\S+)  (\d+)/(\d+) sessions  \d+\.\d s( {2}failed)?")
 
-# Groups of each cell: related pins in input order, then leakage.
-GROUPS = {"si_clkbuf_4": ["A", "leakage"], "si_dlxtp_1": ["D", "GATE", "leakage"]}
+# Groups of each cell: related pins in input order, constraint sessions, then leakage.
+GROUPS = {"si_clkbuf_4": ["A", "leakage"],
+          "si_dlxtp_1": ["D", "GATE", "D-GATE.g0", "D-GATE.g1", "D-GATE.g2", "GATE.width", "leakage"]}
+RULE   = "Q.load_rule"
+LIMIT  = 0.0371
+SESSIONS = 2 * (len(GROUPS["si_clkbuf_4"]) + len(GROUPS["si_dlxtp_1"])) + 1
 
 
 # -----------------------------------------------------------------------------
@@ -45,7 +50,7 @@ def arc_entry(cell, arc, value):
     entry = {"related": arc.related, "output": arc.output, "timing_type": arc.timing_type,
              "sense": arc.sense, "when": arc.when}
     for name in run.ARC_TABLES:
-        entry[name] = square(value, len(grid.SLEWS), len(grid.loads(cell.drive)))
+        entry[name] = square(value, len(grid.SLEWS), len(cells.table_loads(cell)))
     return entry
 
 
@@ -82,9 +87,71 @@ def stand_in_leakage_tables(cell, corner, values):
                         for index, state in enumerate(cell.leakage)]}
 
 
+def constraint_points(cell, g, value=0.05):
+    return [{"kind": f"{kind}_{item.edge}", "pin": item.pin, "related": item.related, "output": item.output,
+             "edge": edge, "g": g, "d": d, "l": l, "value": value + 0.001 * (3 * d + l), "steps": 6}
+            for item in cell.constraints for kind in ("setup", "hold") for edge in ("rise", "fall")
+            for d in range(3) for l in range(3)]
+
+
+def width_points(cell, high=(0.1, 0.12), low=(0.08, 0.07)):
+    values = {"high": dict(zip((1, 0), high)), "low": dict(zip((1, 0), low))}
+    return [{"kind": kind, "pin": item.pin, "output": item.output, "stored": stored, "g": g, "l": l,
+             "value": values[kind][stored] + 0.01 * l, "steps": 6}
+            for item in cell.widths for kind in ("high", "low") for stored in (1, 0)
+            for g in range(3) for l in range(3)]
+
+
+def rule_fragment(cell, limit=LIMIT):
+    return {"load_rule": {"output": "Q", "pin": "GATE", "width": 0.25, "corner": TYPICAL,
+                          "limit": limit, "most": grid.rule_most(cell.drive), "steps": 5}}
+
+
+@dataclass(frozen=True)
+class StandInSearch:
+    cell:     str
+    corner:   str
+    group:    str
+    fragment: dict = field(compare=False)
+    deck:     str = "* stand-in search"
+
+    def run(self, folder):
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        (Path(folder) / "output.txt").write_text(f"SLPOINT {self.cell} {self.group} stand-in\n")
+        return json.loads(json.dumps(self.fragment))
+
+
+class StandInConstraint:
+    """Constraint searches that give fixed fragments at once."""
+    fragments = {}
+
+    @staticmethod
+    def committed(cell, corner):
+        return None
+
+    @staticmethod
+    def sessions(cell, corner, netlist, loads, committed):
+        assert loads == grid.loads(cell.drive, LIMIT)
+        found = [StandInSearch(cell.name, corner.name, f"D-GATE.g{g}",
+                               StandInConstraint.fragments.get(f"D-GATE.g{g}",
+                                                               {"constraint_points": constraint_points(cell, g)}))
+                 for g in range(3)]
+        found.append(StandInSearch(cell.name, corner.name, "GATE.width",
+                                   StandInConstraint.fragments.get("GATE.width",
+                                                                   {"width_points": width_points(cell)})))
+        return found
+
+    @staticmethod
+    def rule_session(cell, corner, netlist, committed):
+        assert corner.name == TYPICAL
+        return StandInSearch(cell.name, corner.name, RULE, StandInConstraint.fragments.get(RULE, rule_fragment(cell)))
+
+
 @pytest.fixture
 def stand_ins(monkeypatch):
     monkeypatch.setattr(run, "transient", StandInTransient)
+    monkeypatch.setattr(run, "constraint", StandInConstraint)
+    monkeypatch.setattr(StandInConstraint, "fragments", {})
     monkeypatch.setattr(leakage, "session", stand_in_leakage_session)
     monkeypatch.setattr(leakage, "tables", stand_in_leakage_tables)
 
@@ -129,11 +196,24 @@ def progress_lines(text):
 # -----------------------------------------------------------------------------
 
 def test_every_group_of_every_cell_and_corner_is_planned(stand_ins, tmp_path):
-    jobs = run.plan([cells.cell(name) for name in NAMES], [corners.corner(TYPICAL)], NETLISTS, tmp_path)
+    described = [cells.cell(name) for name in NAMES]
+    typical = [corners.corner(TYPICAL)]
+    jobs = run.plan(described, typical, NETLISTS, tmp_path, loaded=False)
     assert [(job.cell.name, job.group) for job in jobs] == [
-        ("si_clkbuf_4", "A"), ("si_clkbuf_4", "leakage"),
-        ("si_dlxtp_1", "D"), ("si_dlxtp_1", "GATE"), ("si_dlxtp_1", "leakage")]
-    assert jobs[3].folder == tmp_path / TYPICAL / "si_dlxtp_1" / "GATE"
+        ("si_clkbuf_4", "A"), ("si_clkbuf_4", "leakage"), ("si_dlxtp_1", "leakage")]
+    rules = run.rule_jobs(described, NETLISTS, tmp_path)
+    assert [(job.cell.name, job.corner.name, job.group, job.rule) for job in rules] == [
+        ("si_dlxtp_1", TYPICAL, RULE, True)]
+
+    latch = run.replace(cells.cell("si_dlxtp_1"), table_loads=grid.loads(1, LIMIT))
+    waiting = run.plan([latch], typical, NETLISTS, tmp_path, loaded=True)
+    assert [job.group for job in waiting] == GROUPS["si_dlxtp_1"][:-1]
+    assert waiting[1].folder == tmp_path / TYPICAL / "si_dlxtp_1" / "GATE"
+
+
+def test_groups_of_a_load_rule_cell_wait_for_its_loads(stand_ins, tmp_path):
+    with pytest.raises(CharacterizationError, match="si_dlxtp_1: the loads of Q wait for its load rule"):
+        run.plan([cells.cell("si_dlxtp_1")], [corners.corner(TYPICAL)], NETLISTS, tmp_path, loaded=True)
 
 
 @pytest.mark.parametrize("jobs", [1, 3])
@@ -164,11 +244,11 @@ def test_each_session_prints_one_progress_line(stand_ins, capsys, tmp_path):
     lines = progress_lines(capsys.readouterr().out)
     matches = [PROGRESS.fullmatch(line) for line in lines]
     assert all(matches), lines
-    assert [int(match.group(4)) for match in matches] == list(range(1, 11))
-    assert {match.group(5) for match in matches} == {"10"}
+    assert [int(match.group(4)) for match in matches] == list(range(1, SESSIONS + 1))
+    assert {match.group(5) for match in matches} == {str(SESSIONS)}
     ended = sorted((match.group(1), match.group(2), match.group(3)) for match in matches)
-    assert ended == sorted((cell, corner, group) for cell in NAMES for corner in (TYPICAL, SLOW)
-                           for group in GROUPS[cell])
+    assert ended == sorted([(cell, corner, group) for cell in NAMES for corner in (TYPICAL, SLOW)
+                            for group in GROUPS[cell]] + [("si_dlxtp_1", TYPICAL, RULE)])
 
 
 def test_sessions_run_in_their_own_folders(stand_ins, tmp_path):
@@ -194,8 +274,21 @@ def test_result_holds_the_fixed_keys_and_the_fragments(stand_ins, tmp_path):
     assert (result["vdd"], result["temperature"]) == (1.6, 100.0)
     assert result["netlist"] == "tests/cases/characterize/run/netlists/si_dlxtp_1.spice"
     assert result["slews"] == list(grid.SLEWS)
-    assert result["loads"] == list(grid.loads(1))
-    assert result["max_capacitance"] == {"Q": 0.15}
+    assert result["loads"] == list(grid.loads(1, LIMIT))
+    assert result["max_capacitance"] == {"Q": LIMIT}
+    assert result["load_rule"] == {key: value for key, value in rule_fragment(cells.cell("si_dlxtp_1"))["load_rule"].items()
+                                   if key != "steps"}
+    assert result["constraint_axes"] == {"related_slews": [0.01, 0.2, 1.5], "constrained_slews": [0.01, 0.2, 1.5],
+                                         "loads": [0.0005, grid.loads(1, LIMIT)[3], LIMIT]}
+    setup, hold = result["constraints"]
+    assert [entry["timing_type"] for entry in (setup, hold)] == ["setup_falling", "hold_falling"]
+    assert (setup["pin"], setup["related"], setup["output"]) == ("D", "GATE", "Q")
+    assert setup["rise"][2][1][0] == pytest.approx(0.05 + 0.003) and setup["fall"][0][2][1] == pytest.approx(0.057)
+    widths = result["widths"][0]
+    assert (widths["pin"], widths["output"]) == ("GATE", "Q")
+    assert widths["high"] == [pytest.approx([0.12, 0.13, 0.14])] * 3
+    assert widths["low"] == [pytest.approx([0.08, 0.09, 0.1])] * 3
+    assert widths["high_by_value"]["1"][0] == pytest.approx([0.1, 0.11, 0.12])
     assert result["max_transition"] == {"D": 1.5, "GATE": 1.5, "Q": 1.5}
     assert [(arc["related"], arc["timing_type"]) for arc in result["arcs"]] == [("D", "combinational"),
                                                                              ("GATE", "rising_edge")]
@@ -205,7 +298,7 @@ def test_result_holds_the_fixed_keys_and_the_fragments(stand_ins, tmp_path):
     described = [state.when for state in cells.cell("si_dlxtp_1").leakage]
     assert [state["when"] for state in result["leakage"]] == described
     assert result["leakage"][0]["power"] == pytest.approx(1.6)
-    assert [entry["group"] for entry in result["sessions"]] == ["D", "GATE", "leakage"]
+    assert [entry["group"] for entry in result["sessions"]] == GROUPS["si_dlxtp_1"]
 
     buffer = json.loads((tmp_path / TYPICAL / "si_clkbuf_4.json").read_text())
     assert buffer["loads"] == list(grid.loads(4))
@@ -259,6 +352,107 @@ def test_leakage_states_out_of_order_are_refused(stand_ins, monkeypatch, tmp_pat
             characterize(tmp_path, names=["si_clkbuf_4"], corner_names=[TYPICAL])
 
 
+@pytest.mark.parametrize("high, worst", [((0.1, 0.12), 0.12), ((0.12, 0.1), 0.12)])
+def test_width_entry_is_the_larger_of_storing_1_and_0(stand_ins, tmp_path, high, worst):
+    latch = cells.cell("si_dlxtp_1")
+    StandInConstraint.fragments["GATE.width"] = {"width_points": width_points(latch, high=high, low=high[::-1])}
+    characterize(tmp_path, names=["si_dlxtp_1"], corner_names=[TYPICAL])
+    widths = json.loads((tmp_path / TYPICAL / "si_dlxtp_1.json").read_text())["widths"][0]
+    assert widths["high"][1][0] == pytest.approx(worst) and widths["low"][1][0] == pytest.approx(worst)
+    assert widths["high_by_value"]["1"][1][0] == pytest.approx(high[0])
+    assert widths["high_by_value"]["0"][1][0] == pytest.approx(high[1])
+
+
+def drop_first(points):
+    return points[1:]
+
+
+def repeat_first(points):
+    return points + points[:1]
+
+
+def garble_first(points):
+    return [dict(points[0], value="0.05")] + points[1:]
+
+
+def move_first(points):
+    return [dict(points[0], l=3)] + points[1:]
+
+
+@pytest.mark.parametrize("group, key, change, message", [
+    ("D-GATE.g1", "constraint_points", drop_first, r"constraint D GATE Q setup_falling rise has no value at g1\.d0\.l0"),
+    ("D-GATE.g1", "constraint_points", repeat_first, r"at g1\.d0\.l0 is given twice"),
+    ("D-GATE.g2", "constraint_points", garble_first, r"holds '0\.05', not a finite number"),
+    ("D-GATE.g0", "constraint_points", move_first, r"l is 3, not an index below 3"),
+    ("GATE.width", "width_points", drop_first, r"width high of GATE storing 1 has no value at g0\.l0"),
+    ("GATE.width", "width_points", repeat_first, r"given twice"),
+])
+def test_constraint_points_that_do_not_fill_the_tables_raise(stand_ins, tmp_path, group, key, change, message):
+    latch = cells.cell("si_dlxtp_1")
+    points = constraint_points(latch, int(group[-1])) if key == "constraint_points" else width_points(latch)
+    StandInConstraint.fragments[group] = {key: change(points)}
+    with pytest.raises(CharacterizationError, match=f"^si_dlxtp_1 {TYPICAL} result: .*{message}"):
+        characterize(tmp_path, names=["si_dlxtp_1"], corner_names=[TYPICAL])
+    assert not (tmp_path / TYPICAL / "si_dlxtp_1.json").exists()
+
+
+@pytest.mark.parametrize("limit, message", [
+    (0.0005, r"load limit 0\.0005 pF is not above"),
+    (0.1501, r"load limit 0\.1501 pF is not above 0\.0005 pF and at most 0\.15 pF"),
+    ("0.03", "load limit '0.03'"),
+])
+def test_load_rule_limit_out_of_its_span_stops_the_run(stand_ins, tmp_path, limit, message):
+    StandInConstraint.fragments[RULE] = rule_fragment(cells.cell("si_dlxtp_1"), limit)
+    with pytest.raises(CharacterizationError, match=f"si_dlxtp_1 load rule: {message}"):
+        characterize(tmp_path, names=["si_dlxtp_1"], corner_names=[TYPICAL, SLOW])
+    assert not list(tmp_path.glob("*/si_dlxtp_1.json"))
+
+
+def test_load_rule_at_its_most_sets_the_largest_table_load(stand_ins, monkeypatch, tmp_path):
+    StandInConstraint.fragments[RULE] = rule_fragment(cells.cell("si_dlxtp_1"), 0.15)
+    monkeypatch.setattr(StandInConstraint, "sessions", staticmethod(
+        lambda cell, corner, netlist, loads, committed: [
+            StandInSearch(cell.name, corner.name, f"D-GATE.g{g}", {"constraint_points": constraint_points(cell, g)})
+            for g in range(3)] + [StandInSearch(cell.name, corner.name, "GATE.width",
+                                                {"width_points": width_points(cell)})]))
+    characterize(tmp_path, names=["si_dlxtp_1"], corner_names=[SLOW])
+    result = json.loads((tmp_path / SLOW / "si_dlxtp_1.json").read_text())
+    assert result["loads"][-1] == 0.15 and result["max_capacitance"] == {"Q": 0.15}
+    assert result["load_rule"]["corner"] == TYPICAL
+
+
+def test_failed_load_rule_runs_none_of_the_groups_that_wait_for_it(stand_ins, monkeypatch, capsys, tmp_path):
+    def failing(folder):
+        raise CharacterizationError("the bracket never holds the limit")
+
+    session = StandInConstraint.rule_session(cells.cell("si_dlxtp_1"), corners.corner(TYPICAL), None, None)
+    monkeypatch.setattr(StandInConstraint, "rule_session", staticmethod(lambda *arguments: session))
+    monkeypatch.setattr(StandInSearch, "run", lambda self, folder: failing(folder))
+    recorder = Recorder()
+    monkeypatch.setattr(ngspice, "run", recorder)
+    with pytest.raises(CharacterizationError, match=f"si_dlxtp_1 {TYPICAL} {RULE}: the bracket never holds"):
+        characterize(tmp_path, names=["si_dlxtp_1"], corner_names=[TYPICAL], jobs=1)
+    # The leakage session queued behind the rule on the one worker never starts.
+    assert recorder.calls == []
+    assert not (tmp_path / TYPICAL / "si_dlxtp_1.json").exists()
+    lines = progress_lines(capsys.readouterr().out)
+    assert len(lines) == 1 and RULE in lines[0] and lines[0].endswith("failed")
+
+
+def test_rule_result_that_disagrees_with_the_description_raises():
+    latch = run.replace(cells.cell("si_dlxtp_1"), table_loads=grid.loads(1, LIMIT))
+    rule = rule_fragment(latch)["load_rule"]
+    assert run.rule_result(latch, rule)["limit"] == LIMIT
+    for change, message in ((dict(rule, pin="D"), "described as Q GATE 0.25"),
+                            (dict(rule, corner=SLOW), f"found at {SLOW}"),
+                            (dict(rule, limit=0.04), "do not end at the rule limit"),
+                            ({key: value for key, value in rule.items() if key != "most"}, "gives no most")):
+        with pytest.raises(CharacterizationError, match=message):
+            run.rule_result(latch, change)
+    with pytest.raises(CharacterizationError, match="a cell that has none"):
+        run.rule_result(cells.cell("si_clkbuf_4"), rule)
+
+
 # -----------------------------------------------------------------------------
 # Failures
 # -----------------------------------------------------------------------------
@@ -274,12 +468,13 @@ def test_failing_group_stops_the_run_and_leaves_no_result(stand_ins, monkeypatch
     message = str(raised.value)
     for name in ("si_dlxtp_1", TYPICAL, "GATE", "GATE-Q.cell_rise", "s3.l5"):
         assert name in message
+    # The load rule runs first and the groups that wait for it are queued behind the others.
     assert recorder.calls[-1] == failing
-    assert len(recorder.calls) == 4
-    assert not (tmp_path / TYPICAL / "si_dlxtp_1.json").exists()
-    assert not (tmp_path / SLOW).exists()
+    assert len(recorder.calls) == 8
+    assert not list(tmp_path.glob("*/si_dlxtp_1.json"))
     lines = progress_lines(capsys.readouterr().out)
-    assert lines[-1].endswith("failed") and len(lines) == 4
+    assert RULE in lines[0]
+    assert lines[-1].endswith("failed") and len(lines) == 9
 
 
 def test_sessions_already_running_finish_and_are_counted(stand_ins, monkeypatch, tmp_path):

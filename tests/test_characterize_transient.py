@@ -3,6 +3,7 @@
 # =============================================================================
 
 import re
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -18,7 +19,8 @@ EXTRACTED = ROOT / "build" / "extracted"
 TYPICAL   = corners.Corner("tt_025C_1v80", "tt", 1.80, 25.0)
 SLOW      = corners.Corner("ss_100C_1v60", "ss", 1.60, 100.0)
 CLKBUF    = cells.cell("si_clkbuf_4")
-LATCH     = cells.cell("si_dlxtp_1")
+# The latch with the loads of a load rule at 37.1 fF, as the characteriser gives it once its rule has run.
+LATCH     = replace(cells.cell("si_dlxtp_1"), table_loads=grid.loads(1, 0.0371))
 
 RUN_LINE     = re.compile(r"^\* run (\d+)$")
 ECHO_LINE    = re.compile(r"^echo SLPOINT (\S+) (\S+) (\S+) ok \$&([a-z]+)_(\w+)$")
@@ -113,7 +115,7 @@ def test_straight_ramp_has_the_full_time_of_its_slew(cell, pin):
             assert (numbers[-2] - numbers[-4]) * 1e9 == pytest.approx(slew / 0.6, rel=1e-5), (arc, point)
             assert {numbers[-3], numbers[-1]} == {0.0, TYPICAL.supply}
             checked += 1
-    assert checked > 2 * len(grid.SLEWS) * len(grid.loads(cell.drive))
+    assert checked > 2 * len(grid.SLEWS) * len(cells.table_loads(cell))
 
 
 def test_loads_are_those_of_the_grid():
@@ -193,7 +195,7 @@ def test_schedule_holds_every_point_once(cell):
     runs = transient.schedule(cell)
     points = [point for run in runs for point in run.points]
     assert sorted(points) == [(slew, load) for slew in range(len(grid.SLEWS))
-                              for load in range(len(grid.loads(cell.drive)))]
+                              for load in range(len(cells.table_loads(cell)))]
     assert sorted(run.toggle for run in runs) == list(range(len(grid.SLEWS)))
     assert [run.hold for run in runs] == [transient.STATIC_HOLD] + [transient.HOLD] * (len(runs) - 1)
     longest = [max(transient.arc_window(cell, *point) for point in run.points) for run in runs]
@@ -333,10 +335,10 @@ def expected_energy(cell, corner, values, edge, slew, load):
     charge = values[(f"A-X.{edge}_charge", point)]
     static = values[(f"A-X.{edge}_static", "static")]
     swing = values[(f"A-X.{edge}_swing", point)]
-    window = grid.SLEWS[slew] / 0.6 + 0.8 + 22.0 * grid.loads(cell.drive)[load] / cell.drive
+    window = grid.SLEWS[slew] / 0.6 + 0.8 + 22.0 * cells.table_loads(cell)[load] / cell.drive
     joules = corner.supply * (charge - static * window * 1e-9)
     if edge == "rise":
-        joules -= grid.loads(cell.drive)[load] * 1e-12 * corner.supply * swing
+        joules -= cells.table_loads(cell)[load] * 1e-12 * corner.supply * swing
     return joules * 1e12
 
 

@@ -4,6 +4,8 @@
 
 import json
 import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -15,7 +17,10 @@ from sidelatch.characterize.verilog import VerilogError
 
 CASES   = Path(__file__).parent / "cases" / "characterize" / "liberty"
 TYPICAL = "tt_025C_1v80"
+SLOW    = "ss_100C_1v60"
+LATCH   = "si_dlxtp_1"
 PATH    = re.compile(r"^\s*(\(.*\))\s*=\s*\(([-\d.]+), ([-\d.]+)\);$", re.M)
+CHECK   = re.compile(r"^\s*\$(\w+)\((.*)\);$", re.M)
 
 
 @pytest.fixture(scope="module")
@@ -33,12 +38,24 @@ def models(typical, tmp_path_factory):
     return out
 
 
+def result(corner, cell):
+    return json.loads((CASES / corner / f"{cell}.json").read_text())
+
+
+def between(axis, values, point):
+    """Straight-line value between the two entries of axis around point."""
+    for low in range(len(axis) - 1):
+        if axis[low] <= point <= axis[low + 1]:
+            share = (point - axis[low]) / (axis[low + 1] - axis[low])
+            return values[low] + share * (values[low + 1] - values[low])
+    raise AssertionError(f"{point} is off {axis}")
+
+
 def nominal(cell, key, arc_index):
-    """Value of the case result at the nominal slew and load, both grid points."""
-    data = json.loads((CASES / TYPICAL / f"{cell.name}.json").read_text())
+    """Value of the case result at the nominal slew, a grid point, and the nominal load."""
+    data = result(TYPICAL, cell.name)
     row = grid.SLEWS.index(grid.NOMINAL_SLEW)
-    column = grid.loads(cell.drive).index(grid.nominal_load(cell.drive))
-    return data["arcs"][arc_index][key][row][column]
+    return between(data["loads"], data["arcs"][arc_index][key][row], grid.nominal_load(cell.drive))
 
 
 def paths_of(text):
@@ -76,11 +93,167 @@ def test_rise_and_fall_in_both_orders(models):
     assert rise < fall
 
 
+def test_latch_nominal_load_lies_between_table_loads():
+    data = result(TYPICAL, LATCH)
+    assert grid.nominal_load(1) not in data["loads"]
+    assert data["loads"][0] < grid.nominal_load(1) < data["loads"][-1]
+
+
 def test_liberty_delay_read_at_nominal_point(typical):
     library = parse_liberty(typical.read_text())
     cell = cells.cell("si_clkbuf_4")
     rise, fall = verilog.arc_delays(library, cell, cell.arcs[0])
     assert (rise, fall) == pytest.approx((nominal(cell, "cell_rise", 0), nominal(cell, "cell_fall", 0)), abs=1e-9)
+
+
+# -----------------------------------------------------------------------------
+# Timing checks
+# -----------------------------------------------------------------------------
+
+def checks_of(text):
+    """[(task, [arguments])] of the timing checks."""
+    return [(task, [word.strip() for word in words.split(",")]) for task, words in CHECK.findall(text)]
+
+
+def at_nominal(corner, timing_type=None, width=None):
+    """(rise, fall) of a constraint, or a width table, of the case result at the nominal point."""
+    data = result(corner, LATCH)
+    slews, loads = grid.CONSTRAINT_SLEWS, data["constraint_axes"]["loads"]
+    slew, load = grid.NOMINAL_SLEW, grid.nominal_load(1)
+
+    def plane(rows):
+        return between(slews, [between(loads, line, load) for line in rows], slew)
+
+    if width is not None:
+        return plane(data["widths"][0][width])
+    entry = next(item for item in data["constraints"] if item["timing_type"] == timing_type)
+    return tuple(between(slews, [plane(rows) for rows in entry[edge]], slew) for edge in ("rise", "fall"))
+
+
+def test_timing_checks_at_nominal_point(models):
+    setup, hold = at_nominal(TYPICAL, "setup_falling"), at_nominal(TYPICAL, "hold_falling")
+    high, low = at_nominal(TYPICAL, width="high"), at_nominal(TYPICAL, width="low")
+    # the cases hold a setup rise over its fall and a hold fall over its rise, and a negative hold
+    assert setup[0] > setup[1] and hold[1] > hold[0] and max(hold) < 0
+    for source in (models / f"{LATCH}.v", models / "sidelatch.v"):
+        checks = checks_of(source.read_text())
+        assert [task for task, _ in checks] == ["setuphold", "width", "width"]
+        assert checks[0][1][:2] == ["negedge GATE", "D"]
+        assert [float(value) for value in checks[0][1][2:]] == pytest.approx([max(setup), max(hold)], abs=1e-6)
+        assert checks[1][1][0] == "posedge GATE" and float(checks[1][1][1]) == pytest.approx(high, abs=1e-6)
+        assert checks[2][1][0] == "negedge GATE" and float(checks[2][1][1]) == pytest.approx(low, abs=1e-6)
+    text = (models / f"{LATCH}.v").read_text()
+    assert f"        {verilog.SETUPHOLD_NOTE}\n        $setuphold(" in text
+    assert not checks_of((models / "si_clkbuf_4.v").read_text())
+
+
+def test_limits_within_tables_of_both_corners(models):
+    """Each limit lies inside the least and greatest entry of its tables at both corners."""
+    checks = checks_of((models / f"{LATCH}.v").read_text())
+    setup, hold = [float(value) for value in checks[0][1][2:]]
+    high, low = float(checks[1][1][1]), float(checks[2][1][1])
+    ranges = {}
+    for corner in (TYPICAL, SLOW):
+        data = result(corner, LATCH)
+        for entry in data["constraints"]:
+            values = [value for edge in ("rise", "fall") for plane in entry[edge] for line in plane for value in line]
+            ranges.setdefault(entry["timing_type"], []).extend(values)
+        for kind in ("high", "low"):
+            ranges.setdefault(kind, []).extend(value for line in data["widths"][0][kind] for value in line)
+    for name, value in (("setup_falling", setup), ("hold_falling", hold), ("high", high), ("low", low)):
+        assert min(ranges[name]) <= value <= max(ranges[name]), name
+
+
+def exchanged(typical, folder, timing_type):
+    """Copy of the Liberty with the rise and fall tables of one constraint exchanged."""
+    library = parse_liberty(typical.read_text())
+    pin = library.get_group("cell", LATCH).get_group("pin", "D")
+    timing = next(group for group in pin.get_groups("timing") if group["timing_type"] == timing_type)
+    for group in timing.groups:
+        other = {"rise_constraint": "fall_constraint", "fall_constraint": "rise_constraint"}
+        group.group_name = other[group.group_name]
+    path = folder / "exchanged.lib"
+    path.write_text(str(library) + "\n")
+    return parse_liberty(path.read_text())
+
+
+@pytest.mark.parametrize("timing_type", ["setup_falling", "hold_falling"])
+def test_larger_of_rise_and_fall_in_both_orders(typical, tmp_path, timing_type):
+    latch = cells.cell(LATCH)
+    index = ("setup_falling", "hold_falling").index(timing_type) + 1
+    point = verilog.constraint_point(latch)
+    orders = []
+    for library in (parse_liberty(typical.read_text()), exchanged(typical, tmp_path, timing_type)):
+        timing = verilog.timing_group(library, latch, "D", "GATE", timing_type, "case", output="Q")
+        rise, fall = (verilog.table_value(library, timing, f"{edge}_constraint", "case", point)
+                      for edge in ("rise", "fall"))
+        orders.append(rise > fall)
+        assert verilog.constraint_limits(library, latch)[0][index] == pytest.approx(max(rise, fall), abs=1e-12)
+        assert max(rise, fall) == pytest.approx(max(at_nominal(TYPICAL, timing_type)), abs=1e-9)
+    assert sorted(orders) == [False, True]
+
+
+def test_widths_high_and_low_are_not_exchanged(typical):
+    latch = cells.cell(LATCH)
+    [(width, high, low)] = verilog.width_limits(parse_liberty(typical.read_text()), latch)
+    assert width.pin == "GATE"
+    assert (high, low) == pytest.approx((at_nominal(TYPICAL, width="high"), at_nominal(TYPICAL, width="low")), abs=1e-9)
+    assert high > low
+
+
+LATCH_CELL = cells.cell(LATCH)
+WIDTHS     = [(LATCH_CELL.widths[0], 0.142, 0.116)]
+
+
+@pytest.mark.parametrize("setup, hold, tasks", [
+    (0.117, -0.001,  ["setuphold"]),
+    (0.117, 0.0,     ["setup", "hold"]),
+    (0.117, 0.001,   ["setup", "hold"]),
+    (-0.001, 0.030,  ["setuphold"]),
+    (0.117, -4e-7,   ["setup", "hold"]),
+])
+def test_negative_limit_writes_setuphold(setup, hold, tasks):
+    lines = verilog.timing_checks(LATCH_CELL, [(LATCH_CELL.constraints[0], setup, hold)], WIDTHS)
+    checks = checks_of("\n".join(lines))
+    assert [task for task, _ in checks] == tasks + ["width", "width"]
+    if tasks == ["setuphold"]:
+        assert lines[0] == verilog.SETUPHOLD_NOTE
+        assert checks[0][1] == ["negedge GATE", "D", verilog.delay(setup), verilog.delay(hold)]
+    else:
+        assert verilog.SETUPHOLD_NOTE not in lines
+        assert checks[0][1] == ["D", "negedge GATE", verilog.delay(setup)]
+        assert checks[1][1] == ["negedge GATE", "D", verilog.delay(hold)]
+        assert not checks[1][1][2].startswith("-")
+
+
+@pytest.mark.parametrize("high, low", [(0.0, 0.116), (0.142, -0.001)])
+def test_width_not_positive_fails(high, low):
+    with pytest.raises(VerilogError, match="width of GATE is .* ns, not positive"):
+        verilog.timing_checks(LATCH_CELL, [], [(LATCH_CELL.widths[0], high, low)])
+
+
+def tool(name):
+    found = shutil.which(name)
+    if found is None:
+        pytest.fail(f"{name} not found on PATH", pytrace=False)
+    return found
+
+
+def test_icarus_reads_models_with_specify(models, tmp_path):
+    done = subprocess.run([tool("iverilog"), "-gspecify", "-o", str(tmp_path / "models.vvp"), "sidelatch.v"],
+                          capture_output=True, text=True, timeout=60, cwd=models)
+    assert done.returncode == 0, done.stderr
+    assert "error" not in (done.stdout + done.stderr).lower(), done.stderr
+    assert (tmp_path / "models.vvp").is_file()
+
+
+def test_yosys_reads_models(models):
+    done = subprocess.run([tool("yosys"), "-p", "read_verilog sidelatch.v; ls"],
+                          capture_output=True, text=True, timeout=60, cwd=models)
+    output = done.stdout + done.stderr
+    assert done.returncode == 0, output
+    assert not re.search(r"warning|error", output, re.I), output
+    assert re.search(r"^\s+si_dlxtp_1$", output, re.M) and re.search(r"^\s+si_clkbuf_4$", output, re.M), output
 
 
 # -----------------------------------------------------------------------------
@@ -122,6 +295,52 @@ def test_interpolation_between_slews_and_loads():
 def test_interpolation_outside_table_fails(slew, load, message):
     with pytest.raises(VerilogError, match=re.escape(message)):
         verilog.interpolate(SLEWS, LOADS, VALUES, slew, load)
+
+
+# constraint table, value = 1 + 10 g + 100 d + 1000 l, with g, d, l the axis places
+RELATED     = [0.01, 0.2, 1.5]
+CONSTRAINED = [0.01, 0.2, 1.5]
+LOADS_3     = [0.0005, 0.004307, 0.0371]
+CUBE        = [[[1.0 + 10 * g + 100 * d + 1000 * l for l in range(3)] for d in range(3)] for g in range(3)]
+
+
+def place(axis, point):
+    return between(axis, list(range(len(axis))), point)
+
+
+@pytest.mark.parametrize("related, constrained, load", [
+    (0.01, 0.01, 0.0005),
+    (1.5, 1.5, 0.0371),
+    (0.1, 0.1, 0.005),
+    (0.0100001, 0.7, 0.02),
+    (1.4999999, 0.7, 0.02),
+    (0.7, 0.0100001, 0.02),
+    (0.7, 1.4999999, 0.02),
+    (0.7, 0.7, 0.0005001),
+    (0.7, 0.7, 0.0370999),
+])
+def test_trilinear_just_inside(related, constrained, load):
+    expected = 1 + 10 * place(RELATED, related) + 100 * place(CONSTRAINED, constrained) + 1000 * place(LOADS_3, load)
+    found = verilog.trilinear(RELATED, CONSTRAINED, LOADS_3, CUBE, related, constrained, load)
+    assert found == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.mark.parametrize("related, constrained, load, message", [
+    (0.0099999, 0.7, 0.02, "related slew 0.0099999 is outside 0.01 to 1.5"),
+    (1.5000001, 0.7, 0.02, "related slew 1.5000001 is outside 0.01 to 1.5"),
+    (0.7, 0.0099999, 0.02, "constrained slew 0.0099999 is outside 0.01 to 1.5"),
+    (0.7, 1.5000001, 0.02, "constrained slew 1.5000001 is outside 0.01 to 1.5"),
+    (0.7, 0.7, 0.0004999, "load 0.0004999 is outside 0.0005 to 0.0371"),
+    (0.7, 0.7, 0.0371001, "load 0.0371001 is outside 0.0005 to 0.0371"),
+])
+def test_trilinear_just_outside_fails(related, constrained, load, message):
+    with pytest.raises(VerilogError, match=re.escape(message)):
+        verilog.trilinear(RELATED, CONSTRAINED, LOADS_3, CUBE, related, constrained, load)
+
+
+def test_trilinear_table_of_wrong_shape_fails():
+    with pytest.raises(VerilogError, match="table does not fit its axes of 3 by 3 by 3 points"):
+        verilog.trilinear(RELATED, CONSTRAINED, LOADS_3, CUBE[:2], 0.1, 0.1, 0.005)
 
 
 def test_interpolation_at_the_table_corners():
@@ -173,6 +392,8 @@ def without(typical, folder, cell, pin=None, related=None):
 @pytest.mark.parametrize("pin, related, message", [
     (None, None, "Liberty has 0 cells si_dlxtp_1, not 1"),
     ("Q", "GATE", "Liberty cell si_dlxtp_1 arc GATE-Q rising_edge: 0 timing groups, not 1"),
+    ("D", "GATE", "Liberty cell si_dlxtp_1 setup_falling of D to GATE: 0 timing groups, not 1"),
+    ("GATE", "GATE", "Liberty cell si_dlxtp_1 min_pulse_width of GATE: 0 timing groups, not 1"),
 ])
 def test_liberty_missing_cell_or_arc_fails(typical, tmp_path, capsys, pin, related, message):
     path = without(typical, tmp_path, "si_dlxtp_1", pin, related)
@@ -181,6 +402,17 @@ def test_liberty_missing_cell_or_arc_fails(typical, tmp_path, capsys, pin, relat
     error = capsys.readouterr().err
     assert error.startswith("error: ") and "cut.lib: " + message in error, error
     assert not out.exists() or list(out.iterdir()) == []
+
+
+def test_constraint_template_of_other_variables_fails(typical, tmp_path):
+    text = typical.read_text()
+    variable = 'variable_3 : "related_out_total_output_net_capacitance";'
+    assert text.count(variable) == 1
+    path = tmp_path / "other.lib"
+    path.write_text(text.replace(variable, 'variable_3 : "total_output_net_capacitance";'))
+    with pytest.raises(VerilogError, match="setup_falling of D to GATE rise_constraint: template "
+                                           "constraint_template_si_dlxtp_1 variable_3 is total_output_net_capacitance"):
+        verilog.models(path)
 
 
 def test_missing_liberty_fails(tmp_path, capsys):

@@ -42,8 +42,13 @@ module si_dlxtp_1 (
     buf (Q, IQ);
 
     specify
-        (D => Q)                   = (0.161189, 0.174027);
-        (posedge GATE => (Q +: D)) = (0.213581, 0.218887);
+        (D => Q)                   = (0.161109, 0.173874);
+        (posedge GATE => (Q +: D)) = (0.213482, 0.218733);
+
+        // $setuphold, since $setup and $hold take no negative limit
+        $setuphold(negedge GATE, D, 0.092610, -0.012295);
+        $width(posedge GATE, 0.147521);
+        $width(negedge GATE, 0.195568);
     endspecify
 
 endmodule

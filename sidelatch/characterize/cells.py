@@ -5,6 +5,7 @@
 import re
 from dataclasses import dataclass
 
+from . import grid
 from .session import CharacterizationError
 
 
@@ -49,6 +50,30 @@ class Latch:
 
 
 @dataclass(frozen=True)
+class Constraint:
+    """Setup and hold of pin against the closing edge of related, with the load on output as an axis."""
+    pin:     str
+    related: str
+    edge:    str
+    output:  str
+
+
+@dataclass(frozen=True)
+class Width:
+    """Least high and low widths of pin, with the load on output as an axis."""
+    pin:    str
+    output: str
+
+
+@dataclass(frozen=True)
+class LoadRule:
+    """The largest load on output at which a high width of pin still stores both values."""
+    output: str
+    pin:    str
+    width:  float
+
+
+@dataclass(frozen=True)
 class Cell:
     name:        str
     drive:       int
@@ -61,6 +86,10 @@ class Cell:
     hidden:      tuple = ()
     latch:       Latch = None
     footprint:   str = ""
+    constraints: tuple = ()
+    widths:      tuple = ()
+    load_rule:   LoadRule = None
+    table_loads: tuple = ()
 
 
 # -----------------------------------------------------------------------------
@@ -123,6 +152,9 @@ DLXTP_1 = Cell(
     },
     latch       = Latch("IQ", "IQ_N", "D", "GATE"),
     footprint   = "dlxtp",
+    constraints = (Constraint("D", "GATE", "falling", "Q"),),
+    widths      = (Width("GATE", "Q"),),
+    load_rule   = LoadRule("Q", "GATE", grid.RULE_WIDTH),
 )
 
 CELLS = {cell.name: cell for cell in (CLKBUF_4, DLXTP_1)}
@@ -130,6 +162,15 @@ CELLS = {cell.name: cell for cell in (CLKBUF_4, DLXTP_1)}
 
 class DescriptionError(KeyError):
     pass
+
+
+def table_loads(cell):
+    """Loads of the output tables: those set by the load rule, else the grid of the drive (pF)."""
+    if cell.table_loads:
+        return tuple(cell.table_loads)
+    if cell.load_rule is not None:
+        raise CharacterizationError(f"{cell.name}: the loads of {cell.load_rule.output} wait for its load rule")
+    return grid.loads(cell.drive)
 
 
 def cell(name):

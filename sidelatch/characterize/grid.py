@@ -18,6 +18,20 @@ DELAY_THRESHOLD = 0.5
 SLEW_LOW        = 0.2
 SLEW_HIGH       = 0.8
 
+# Constraint tables: slews of the related and of the constrained pin (ns), the
+# table loads taken for the load axis, and the search step (ns).
+CONSTRAINT_SLEWS        = (0.01, 0.2, 1.5)
+CONSTRAINT_LOAD_INDICES = (0, 3, 6)
+RESOLUTION              = 0.001
+
+# Load rule of an output driven from inside a storage loop: the high width of the
+# enable that must still store both values at the typical corner (ns), the
+# largest load per unit of drive (pF) and the search step of the load (pF).
+RULE_WIDTH         = 0.25
+RULE_MOST_PER_UNIT = 0.15
+RULE_RESOLUTION    = 0.0001
+LOAD_DIGITS        = 7
+
 # Transient step (ns), and the edge time of the side inputs (ns).
 STEP      = 0.005
 SIDE_EDGE = 0.02
@@ -27,11 +41,34 @@ class GridError(ValueError):
     pass
 
 
-def loads(drive):
-    """Output loads of a cell of the given drive (pF)."""
+def loads(drive, limit=None):
+    """Output loads of a cell of the given drive (pF).
+
+    With a limit, the seven loads run from the least load to the limit in equal ratios.
+    """
     if not isinstance(drive, int) or drive < 1:
         raise GridError(f"drive {drive!r} is not a whole number of at least 1")
-    return (LEAST_LOAD,) + tuple(round(load * drive, 6) for load in LOADS_PER_UNIT)
+    if limit is None:
+        return (LEAST_LOAD,) + tuple(round(load * drive, 6) for load in LOADS_PER_UNIT)
+    most = rule_most(drive)
+    if isinstance(limit, bool) or not isinstance(limit, (int, float)) or not LEAST_LOAD < limit <= most:
+        raise GridError(f"load limit {limit!r} pF is not above {LEAST_LOAD:g} pF and at most {most:g} pF")
+    count = len(LOADS_PER_UNIT)
+    ratio = (limit / LEAST_LOAD) ** (1 / count)
+    inner = tuple(round(LEAST_LOAD * ratio ** index, LOAD_DIGITS) for index in range(1, count))
+    return (LEAST_LOAD,) + inner + (limit,)
+
+
+def rule_most(drive):
+    """Largest load that the load rule may set (pF)."""
+    return round(RULE_MOST_PER_UNIT * drive, 6)
+
+
+def constraint_loads(table_loads):
+    """Loads of the constraint tables: the smallest, a middle and the largest table load."""
+    if len(table_loads) != len(LOADS_PER_UNIT) + 1:
+        raise GridError(f"{len(table_loads)} table loads, not {len(LOADS_PER_UNIT) + 1}")
+    return tuple(table_loads[index] for index in CONSTRAINT_LOAD_INDICES)
 
 
 def nominal_load(drive):

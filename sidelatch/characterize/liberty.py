@@ -24,6 +24,14 @@ ENERGY_KEYS = ("rise_energy", "fall_energy")
 RESULT_KEYS = ("cell", "corner", "process", "vdd", "temperature", "slews", "loads",
                "arcs", "hidden", "capacitance", "leakage", "max_capacitance", "max_transition")
 
+# keys of the constraint tables and of the load rule
+RULE_KEYS        = ("output", "pin", "width", "corner", "limit", "most")
+AXIS_KEYS        = ("related_slews", "constrained_slews", "loads")
+CONSTRAINT_KEYS  = ("pin", "related", "output", "timing_type", "rise", "fall")
+CONSTRAINT_KINDS = ("setup", "hold")
+WIDTH_KEYS       = ("pin", "output", "high", "low")
+VALUE_KEYS       = ("high_by_value", "low_by_value")
+
 POWER  = ("VPWR", "VPB")
 GROUND = ("VGND", "VNB")
 
@@ -108,23 +116,40 @@ class Result:
             raise self.fault(key, f"{value!r} is not positive")
         return float(value)
 
-    def vector(self, values, key, length):
+    def vector(self, values, key, length, positive=False):
         if not isinstance(values, list) or len(values) != length:
             size = len(values) if isinstance(values, list) else "no"
             raise self.fault(key, f"{size} values, not {length}")
-        return [self.value(value, f"{key}[{index}]") for index, value in enumerate(values)]
+        return [self.value(value, f"{key}[{index}]", positive) for index, value in enumerate(values)]
 
-    def table(self, rows, key, height, width):
+    def table(self, rows, key, height, width, positive=False):
         if not isinstance(rows, list) or len(rows) != height:
             size = len(rows) if isinstance(rows, list) else "no"
             raise self.fault(key, f"{size} rows, not {height}")
-        return [self.vector(values, f"{key}[{index}]", width) for index, values in enumerate(rows)]
+        return [self.vector(values, f"{key}[{index}]", width, positive) for index, values in enumerate(rows)]
 
-    def axis(self, key, expected):
-        found = self.vector(self.field(self.data, key, ""), key, len(expected))
+    def cube(self, tables, key, shape):
+        if not isinstance(tables, list) or len(tables) != shape[0]:
+            size = len(tables) if isinstance(tables, list) else "no"
+            raise self.fault(key, f"{size} tables, not {shape[0]}")
+        return [self.table(rows, f"{key}[{index}]", *shape[1:]) for index, rows in enumerate(tables)]
+
+    def keys(self, mapping, where, names, optional=()):
+        """An object with each of names, and no key outside names and optional."""
+        for name in names:
+            self.field(mapping, name, where)
+        extra = sorted(set(mapping) - set(names) - set(optional))
+        if extra:
+            raise self.fault(f"{where}.{extra[0]}", "is not a key of the result")
+        return mapping
+
+    def axis(self, key, expected, mapping=None, where=""):
+        mapping = self.data if mapping is None else mapping
+        name = f"{where}.{key}" if where else key
+        found = self.vector(self.field(mapping, key, where), name, len(expected))
         for index, (value, grid_value) in enumerate(zip(found, expected)):
             if not math.isclose(value, grid_value, rel_tol=MATCH):
-                raise self.fault(f"{key}[{index}]", f"{value:g} is not the grid's {grid_value:g}")
+                raise self.fault(f"{name}[{index}]", f"{value:g} is not the grid's {grid_value:g}")
         return found
 
 
@@ -147,7 +172,8 @@ def read_result(path, description, corner):
             raise result.fault(key, f"{found:g} is not the corner's {expected:g}")
 
     slews = result.axis("slews", grid.SLEWS)
-    loads = result.axis("loads", grid.loads(description.drive))
+    limit = read_load_rule(result, description)
+    loads = result.axis("loads", grid.loads(description.drive, limit))
     height, width = len(slews), len(loads)
 
     # arcs matched by related pin, output, type and condition
@@ -212,11 +238,15 @@ def read_result(path, description, corner):
         leakage.append((state.when, result.value(result.field(entries[found[0]], "power", key), f"{key}.power",
                                                  positive=True)))
 
-    # limits within the table axes
+    axes, constraints, widths = read_constraints(result, description, loads)
+
+    # limits within the table axes and the load rule
     max_capacitance = {}
     for pin in description.outputs:
         key = f"max_capacitance.{pin}"
         value = result.value(result.field(data["max_capacitance"], pin, "max_capacitance"), key)
+        if limit is not None and pin == description.load_rule.output and value > limit:
+            raise result.fault(key, f"{value!r} pF is over the load rule's {limit:g} pF")
         if not loads[0] < value <= loads[-1]:
             raise result.fault(key, f"{value!r} pF is off the loads, over {loads[0]:g} pF and up to {loads[-1]:g} pF")
         max_capacitance[pin] = value
@@ -229,7 +259,103 @@ def read_result(path, description, corner):
         max_transition[pin] = value
 
     return {"slews": slews, "loads": loads, "arcs": arcs, "hidden": hidden, "capacitance": capacitance,
-            "leakage": leakage, "max_capacitance": max_capacitance, "max_transition": max_transition}
+            "leakage": leakage, "max_capacitance": max_capacitance, "max_transition": max_transition,
+            "constraint_axes": axes, "constraints": constraints, "widths": widths}
+
+
+def absent(result, description, key, what):
+    if key in result.data:
+        raise result.fault(key, f"{description.name} has no {what} in its description")
+
+
+def read_load_rule(result, description):
+    """Load limit of the rule (pF), or None for a cell without a load rule."""
+    rule = description.load_rule
+    if rule is None:
+        absent(result, description, "load_rule", "load rule")
+        return None
+    entry = result.keys(result.field(result.data, "load_rule", ""), "load_rule", RULE_KEYS)
+    for name, expected in (("output", rule.output), ("pin", rule.pin), ("corner", corners.TYPICAL)):
+        if result.text(entry[name], f"load_rule.{name}") != expected:
+            raise result.fault(f"load_rule.{name}", f"{entry[name]} is not {expected}")
+    most = grid.rule_most(description.drive)
+    for name, expected in (("width", rule.width), ("most", most)):
+        found = result.value(entry[name], f"load_rule.{name}")
+        if not math.isclose(found, expected, rel_tol=MATCH):
+            raise result.fault(f"load_rule.{name}", f"{found:g} is not the rule's {expected:g}")
+    limit = result.value(entry["limit"], "load_rule.limit")
+    if not grid.LEAST_LOAD < limit <= most:
+        raise result.fault("load_rule.limit", f"{limit!r} pF is not above {grid.LEAST_LOAD:g} pF "
+                                              f"and at most {most:g} pF")
+    return limit
+
+
+def matched(result, key, entries, wanted, fields, name):
+    """Index of the one entry whose fields are wanted."""
+    found = [index for index, entry in enumerate(entries)
+             if isinstance(entry, dict) and tuple(entry.get(field) for field in fields) == wanted]
+    if len(found) != 1:
+        raise result.fault(key, f"{len(found)} entries of {name}, not 1")
+    return found[0]
+
+
+def read_constraints(result, description, loads):
+    """Constraint axes, setup and hold tables [g][d][l], and width tables [g][l]."""
+    data = result.data
+    if not description.constraints and not description.widths:
+        for key, what in (("constraint_axes", "constraint tables"), ("constraints", "constraints"),
+                          ("widths", "widths")):
+            absent(result, description, key, what)
+        return None, [], []
+
+    entry = result.keys(result.field(data, "constraint_axes", ""), "constraint_axes", AXIS_KEYS)
+    axes = (result.axis("related_slews", grid.CONSTRAINT_SLEWS, entry, "constraint_axes"),
+            result.axis("constrained_slews", grid.CONSTRAINT_SLEWS, entry, "constraint_axes"),
+            result.axis("loads", grid.constraint_loads(loads), entry, "constraint_axes"))
+    shape = tuple(len(axis) for axis in axes)
+
+    constraints = []
+    if not description.constraints:
+        absent(result, description, "constraints", "constraints")
+    else:
+        entries = result.field(data, "constraints", "")
+        count = len(CONSTRAINT_KINDS) * len(description.constraints)
+        if not isinstance(entries, list) or len(entries) != count:
+            size = len(entries) if isinstance(entries, list) else "no"
+            raise result.fault("constraints", f"{size} entries, not {count}")
+        for constraint in description.constraints:
+            for kind in CONSTRAINT_KINDS:
+                timing_type = f"{kind}_{constraint.edge}"
+                wanted = (constraint.pin, constraint.related, constraint.output, timing_type)
+                index = matched(result, "constraints", entries, wanted, CONSTRAINT_KEYS[:4],
+                                f"{constraint.pin}-{constraint.related} {timing_type}")
+                key = f"constraints[{index}]"
+                found = result.keys(entries[index], key, CONSTRAINT_KEYS)
+                tables = {edge: result.cube(found[edge], f"{key}.{edge}", shape) for edge in ("rise", "fall")}
+                constraints.append((constraint, timing_type, tables))
+
+    widths = []
+    if not description.widths:
+        absent(result, description, "widths", "widths")
+    else:
+        entries = result.field(data, "widths", "")
+        if not isinstance(entries, list) or len(entries) != len(description.widths):
+            size = len(entries) if isinstance(entries, list) else "no"
+            raise result.fault("widths", f"{size} entries, not {len(description.widths)}")
+        for item in description.widths:
+            index = matched(result, "widths", entries, (item.pin, item.output), WIDTH_KEYS[:2],
+                            f"pin {item.pin} with output {item.output}")
+            key = f"widths[{index}]"
+            found = result.keys(entries[index], key, WIDTH_KEYS, VALUE_KEYS)
+            tables = {name: result.table(found[name], f"{key}.{name}", shape[0], shape[2], positive=True)
+                      for name in ("high", "low")}
+            for name in VALUE_KEYS:
+                if name in found:
+                    stored = result.keys(found[name], f"{key}.{name}", ("1", "0"))
+                    for value in ("1", "0"):
+                        result.table(stored[value], f"{key}.{name}.{value}", shape[0], shape[2], positive=True)
+            widths.append((item, tables))
+    return axes, constraints, widths
 
 
 # -----------------------------------------------------------------------------
@@ -258,15 +384,27 @@ def lef_area(path, cell):
 # Library header and templates
 # -----------------------------------------------------------------------------
 
-def delay_template(drive):
-    return f"delay_template_drive{drive}"
+def delay_template(cell):
+    return f"delay_template_{cell}"
 
 
-def power_template(drive):
-    return f"power_template_drive{drive}"
+def power_template(cell):
+    return f"power_template_{cell}"
+
+
+def constraint_template(cell):
+    return f"constraint_template_{cell}"
+
+
+def width_template(cell):
+    return f"width_template_{cell}"
 
 
 HIDDEN_TEMPLATE = "hidden_power_template"
+
+CONSTRAINT_VARIABLES = ("related_pin_transition", "constrained_pin_transition",
+                        "related_out_total_output_net_capacitance")
+WIDTH_VARIABLES      = ("related_pin_transition", "related_out_total_output_net_capacitance")
 
 
 def header(corner):
@@ -316,17 +454,33 @@ def operating_conditions(corner):
     ])
 
 
-def templates(drives):
+def indices(axes):
+    return [Attribute(f"index_{place}", [row(axis)]) for place, axis in enumerate(axes, 1)]
+
+
+def variables(names):
+    return [Attribute(f"variable_{place}", quoted(name)) for place, name in enumerate(names, 1)]
+
+
+def templates(described):
+    """Templates of each cell at its own loads, and the hidden power template."""
     groups = []
-    for drive in drives:
-        axes = [Attribute("index_1", [row(grid.SLEWS)]), Attribute("index_2", [row(grid.loads(drive))])]
-        groups.append(Group("lu_table_template", [quoted(delay_template(drive))], [
-            Attribute("variable_1", quoted("input_net_transition")),
-            Attribute("variable_2", quoted("total_output_net_capacitance")), *axes]))
-        groups.append(Group("power_lut_template", [quoted(power_template(drive))], [
-            Attribute("variable_1", quoted("input_transition_time")),
-            Attribute("variable_2", quoted("total_output_net_capacitance")),
-            *(Attribute(axis.name, list(axis.value)) for axis in axes)]))
+    for description, tables in described:
+        name = description.name
+        axes = (tables["slews"], tables["loads"])
+        groups.append(Group("lu_table_template", [quoted(delay_template(name))],
+                            variables(("input_net_transition", "total_output_net_capacitance")) + indices(axes)))
+        groups.append(Group("power_lut_template", [quoted(power_template(name))],
+                            variables(("input_transition_time", "total_output_net_capacitance")) + indices(axes)))
+        if tables["constraint_axes"] is None:
+            continue
+        related, constrained, loads = tables["constraint_axes"]
+        if tables["constraints"]:
+            groups.append(Group("lu_table_template", [quoted(constraint_template(name))],
+                                variables(CONSTRAINT_VARIABLES) + indices((related, constrained, loads))))
+        if tables["widths"]:
+            groups.append(Group("lu_table_template", [quoted(width_template(name))],
+                                variables(WIDTH_VARIABLES) + indices((related, loads))))
     groups.append(Group("power_lut_template", [quoted(HIDDEN_TEMPLATE)], [
         Attribute("variable_1", quoted("input_transition_time")),
         Attribute("index_1",    [row(grid.SLEWS)])]))
@@ -343,6 +497,42 @@ def table(kind, template, slews, loads, values):
         Attribute("index_2", [row(loads)]),
         Attribute("values",  [row(line) for line in values]),
     ])
+
+
+def constraint_table(kind, template, axes, values):
+    """Table of [g][d][l] or [g][l] values, one row for each point of the leading axes."""
+    lines = [line for plane in values for line in plane] if len(axes) == 3 else values
+    return Group(kind, [quoted(template)], [*indices(axes), Attribute("values", [row(line) for line in lines])])
+
+
+def constraint_timings(description, tables, pin):
+    """Setup, hold and width timing groups of an input pin."""
+    if tables["constraint_axes"] is None:
+        return []
+    name = description.name
+    related, constrained, loads = tables["constraint_axes"]
+    timings = []
+    for constraint, timing_type, values in tables["constraints"]:
+        if constraint.pin != pin:
+            continue
+        timing = Group("timing", [], [
+            Attribute("related_pin",        quoted(constraint.related)),
+            Attribute("related_output_pin", quoted(constraint.output)),
+            Attribute("timing_type",        quoted(timing_type))])
+        timing.groups = [constraint_table(f"{edge}_constraint", constraint_template(name),
+                                          (related, constrained, loads), values[edge]) for edge in ("rise", "fall")]
+        timings.append(timing)
+    for width, values in tables["widths"]:
+        if width.pin != pin:
+            continue
+        timing = Group("timing", [], [
+            Attribute("related_pin",        quoted(width.pin)),
+            Attribute("related_output_pin", quoted(width.output)),
+            Attribute("timing_type",        quoted("min_pulse_width"))])
+        timing.groups = [constraint_table("rise_constraint", width_template(name), (related, loads), values["high"]),
+                         constraint_table("fall_constraint", width_template(name), (related, loads), values["low"])]
+        timings.append(timing)
+    return timings
 
 
 def vector(kind, slews, values):
@@ -379,12 +569,12 @@ def input_pin(description, tables, pin):
         Attribute("max_transition",     number(tables["max_transition"][pin])),
         Attribute("related_power_pin",  quoted("VPWR")),
         Attribute("related_ground_pin", quoted("VGND")),
-    ], powers)
+    ], constraint_timings(description, tables, pin) + powers)
 
 
 def output_pin(description, tables, pin):
     slews, loads = tables["slews"], tables["loads"]
-    template, energy_template = delay_template(description.drive), power_template(description.drive)
+    template, energy_template = delay_template(description.name), power_template(description.name)
     timings, powers = [], []
     for arc, values in tables["arcs"]:
         if arc.output != pin:
@@ -446,15 +636,15 @@ def library_text(corner, results, lefs, names=None):
         except cells.DescriptionError as error:
             raise LibertyError(error.args[0]) from None
 
-    groups = []
+    groups, described = [], []
     for description in descriptions:
         tables = read_result(Path(results) / corner.name / f"{description.name}.json", description, corner)
         area = lef_area(Path(lefs) / f"{description.name}.lef", description.name)
         groups.append(cell_group(description, tables, area))
+        described.append((description, tables))
 
-    drives = sorted({description.drive for description in descriptions})
     library = Group("library", [quoted(f"sidelatch__{corner.name}")], header(corner),
-                    [operating_conditions(corner), *templates(drives), *groups])
+                    [operating_conditions(corner), *templates(described), *groups])
 
     # liberty.types.Group holds no comments, so they are placed in its text.
     lines = [GENERATOR.format(results=shown(results))]

@@ -8,26 +8,31 @@ import os
 import re
 import threading
 import time
-from concurrent.futures import ThreadPoolExecutor, as_completed
-from dataclasses import dataclass
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
+from dataclasses import dataclass, replace
 from decimal import ROUND_FLOOR, Decimal
 from pathlib import Path
 
 from sidelatch import corners as corner_table
 from sidelatch import files, ngspice
 from sidelatch.characterize import cells as descriptions
-from sidelatch.characterize import grid, leakage, transient
+from sidelatch.characterize import constraint, grid, leakage, transient
+from sidelatch.characterize.cells import table_loads
 from sidelatch.characterize.session import CharacterizationError, Session
 
 ROOT     = Path(__file__).resolve().parents[2]
 NETLISTS = ROOT / "build" / "extracted"
 OUT      = ROOT / "build" / "characterize"
 
-FRAGMENT_KEYS = ("arcs", "hidden", "capacitance", "leakage")
+FRAGMENT_KEYS = ("arcs", "hidden", "capacitance", "leakage", "constraint_points", "width_points")
 ARC_TABLES    = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_energy", "fall_energy")
 HIDDEN_TABLES = ("rise_energy", "fall_energy")
 SLEW_TABLES   = ("rise_transition", "fall_transition")
 LIMIT_DIGITS  = 6
+EDGES         = ("rise", "fall")
+STORED        = (1, 0)
+WIDTH_KINDS   = ("high", "low")
+RULE_KEYS     = ("output", "pin", "width", "corner", "limit", "most")
 
 # Failures of a session or its tables, as opposed to faults of the program.
 FAILURES = (ngspice.SimulationError, CharacterizationError, ValueError, KeyError, OSError)
@@ -42,6 +47,7 @@ class Job:
     tables:  object
     folder:  Path
     labels:  dict
+    rule:    bool = False
 
     @property
     def group(self):
@@ -82,38 +88,101 @@ def netlist_of(cell, netlists):
     return path
 
 
-def group_calls(cell, corner, netlist):
-    """(group, session maker, tables maker) of every session of one cell and corner."""
+def constraint_groups(cell):
+    """Names of the constraint sessions of a cell: setup and hold by related slew, then widths."""
+    names = [f"{item.pin}-{item.related}.g{index}" for item in cell.constraints
+             for index in range(len(grid.CONSTRAINT_SLEWS))]
+    return names + [f"{item.pin}.width" for item in cell.widths]
+
+
+def group_names(cell):
+    return transient_pins(cell) + constraint_groups(cell) + [leakage.GROUP]
+
+
+def waits_for_loads(cell, group):
+    """Whether a group of the cell takes its table loads from the cell's load rule."""
+    return cell.load_rule is not None and group != leakage.GROUP
+
+
+def group_calls(cell, corner, netlist, chosen=None):
+    """(group, session maker, tables maker) of the chosen sessions of one cell and corner.
+
+    A constraint session runs its own search and gives its fragment, so it has no tables maker.
+    """
+    chosen = group_names(cell) if chosen is None else chosen
     calls = []
     for pin in transient_pins(cell):
-        calls.append((pin,
-                      lambda pin=pin: transient.session(cell, corner, netlist, pin),
-                      lambda values, pin=pin: transient.tables(cell, corner, values, pin)))
-    calls.append((leakage.GROUP,
-                  lambda: leakage.session(cell, corner, netlist),
-                  lambda values: leakage.tables(cell, corner, values)))
+        if pin in chosen:
+            calls.append((pin,
+                          lambda pin=pin: transient.session(cell, corner, netlist, pin),
+                          lambda values, pin=pin: transient.tables(cell, corner, values, pin)))
+    wanted = [group for group in constraint_groups(cell) if group in chosen]
+    if wanted:
+        try:
+            found = constraint.sessions(cell, corner, netlist, table_loads(cell), committed_of(cell, corner))
+        except FAILURES as error:
+            raise CharacterizationError(f"{cell.name} {corner.name} constraints: {message_of(error)}") from error
+        names = [item.group for item in found]
+        if names != constraint_groups(cell):
+            raise CharacterizationError(f"{cell.name} {corner.name}: constraint sessions {names}, "
+                                        f"expected {constraint_groups(cell)}")
+        calls += [(item.group, lambda item=item: item, None) for item in found if item.group in wanted]
+    if leakage.GROUP in chosen:
+        calls.append((leakage.GROUP,
+                      lambda: leakage.session(cell, corner, netlist),
+                      lambda values: leakage.tables(cell, corner, values)))
     return calls
 
 
-def plan(cells, corners, netlists, out):
-    """Every session, by corner, cell and group, built before any is run."""
+def committed_of(cell, corner):
+    """Committed tables that the searches of the cell start from."""
+    return constraint.committed(cell, corner)
+
+
+def make_job(cell, corner, netlist, group, make_session, make_tables, out, rule=False):
+    try:
+        session = make_session()
+    except FAILURES as error:
+        raise CharacterizationError(f"{cell.name} {corner.name} {group}: {message_of(error)}") from error
+    if (session.cell, session.corner, session.group) != (cell.name, corner.name, group):
+        raise CharacterizationError(
+            f"{cell.name} {corner.name} {group}: the session is named "
+            f"{session.cell} {session.corner} {session.group}")
+    labels = leakage.point_labels(cell) if group == leakage.GROUP else {}
+    folder = Path(out) / corner.name / cell.name / group
+    return Job(cell, corner, netlist, session, make_tables, folder, labels, rule)
+
+
+def plan(cells, corners, netlists, out, loaded=None):
+    """Sessions by corner, cell and group, built before any of them is run.
+
+    loaded picks the groups: True those that wait for a load rule, False the others, None all.
+    """
     netlist = {cell.name: netlist_of(cell, netlists) for cell in cells}
     jobs = []
     for corner in corners:
         for cell in cells:
-            for group, make_session, make_tables in group_calls(cell, corner, netlist[cell.name]):
-                try:
-                    session = make_session()
-                except FAILURES as error:
-                    raise CharacterizationError(f"{cell.name} {corner.name} {group}: "
-                                                f"{message_of(error)}") from error
-                if (session.cell, session.corner, session.group) != (cell.name, corner.name, group):
-                    raise CharacterizationError(
-                        f"{cell.name} {corner.name} {group}: the session is named "
-                        f"{session.cell} {session.corner} {session.group}")
-                labels = leakage.point_labels(cell) if group == leakage.GROUP else {}
-                folder = Path(out) / corner.name / cell.name / group
-                jobs.append(Job(cell, corner, netlist[cell.name], session, make_tables, folder, labels))
+            chosen = [group for group in group_names(cell)
+                      if loaded is None or waits_for_loads(cell, group) == loaded]
+            for group, make_session, make_tables in group_calls(cell, corner, netlist[cell.name], chosen):
+                jobs.append(make_job(cell, corner, netlist[cell.name], group, make_session, make_tables, out))
+    return jobs
+
+
+def rule_jobs(cells, netlists, out):
+    """The load-rule session of each cell that has one, at the typical corner."""
+    typical = corner_table.corner(corner_table.TYPICAL)
+    jobs = []
+    for cell in cells:
+        if cell.load_rule is None:
+            continue
+        netlist = netlist_of(cell, netlists)
+        try:
+            session = constraint.rule_session(cell, typical, netlist, committed_of(cell, typical))
+        except FAILURES as error:
+            raise CharacterizationError(f"{cell.name} {typical.name} load rule: {message_of(error)}") from error
+        jobs.append(make_job(cell, typical, netlist, session.group, lambda session=session: session, None, out,
+                             rule=True))
     return jobs
 
 
@@ -236,11 +305,146 @@ def max_capacitance(arcs, loads, limit, pin):
     return found
 
 
-def merge(cell, corner, netlist, outcomes):
-    """Result of one cell and corner from the fragments of its groups."""
-    loads = list(grid.loads(cell.drive))
+def finite(where, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise CharacterizationError(f"{where} holds {value!r}, not a finite number")
+    return value
+
+
+def index_of(where, entry, key, count):
+    found = entry.get(key)
+    if isinstance(found, bool) or not isinstance(found, int) or not 0 <= found < count:
+        raise CharacterizationError(f"{where}: {key} is {found!r}, not an index below {count}")
+    return found
+
+
+def constraint_tables(cell, points):
+    """Setup and hold tables [related slew][constrained slew][load] of each rise and fall data edge."""
+    slews, loads = len(grid.CONSTRAINT_SLEWS), len(grid.CONSTRAINT_LOAD_INDICES)
+    wanted = {(item.pin, item.related, item.output, f"{kind}_{item.edge}")
+              for item in cell.constraints for kind in ("setup", "hold")}
+    found = {}
+    for entry in points:
+        if not isinstance(entry, dict):
+            raise CharacterizationError(f"constraint point {entry!r} is not a mapping")
+        name = tuple(entry.get(key) for key in ("pin", "related", "output", "kind"))
+        where = f"constraint {' '.join(map(str, name))} {entry.get('edge')}"
+        if name not in wanted:
+            raise CharacterizationError(f"{where} is not in the description")
+        if entry.get("edge") not in EDGES:
+            raise CharacterizationError(f"{where}: edge {entry.get('edge')!r}")
+        at = (index_of(where, entry, "g", slews), index_of(where, entry, "d", slews), index_of(where, entry, "l", loads))
+        key = (name, entry["edge"], at)
+        if key in found:
+            raise CharacterizationError(f"{where} at g{at[0]}.d{at[1]}.l{at[2]} is given twice")
+        found[key] = finite(f"{where} at g{at[0]}.d{at[1]}.l{at[2]}", entry.get("value"))
+    tables = []
+    for item in cell.constraints:
+        for kind in ("setup", "hold"):
+            name = (item.pin, item.related, item.output, f"{kind}_{item.edge}")
+            entry = {"pin": item.pin, "related": item.related, "output": item.output, "timing_type": name[3]}
+            for edge in EDGES:
+                table = []
+                for g in range(slews):
+                    table.append([])
+                    for d in range(slews):
+                        row = []
+                        for l in range(loads):
+                            if (name, edge, (g, d, l)) not in found:
+                                raise CharacterizationError(f"constraint {' '.join(name)} {edge} has no value "
+                                                            f"at g{g}.d{d}.l{l}")
+                            row.append(found[(name, edge, (g, d, l))])
+                        table[-1].append(row)
+                entry[edge] = table
+            tables.append(entry)
+    return tables
+
+
+def worst(tables):
+    """Entry by entry, the largest of tables of equal shape."""
+    first = tables[0]
+    return [[max(table[row][column] for table in tables) for column in range(len(first[row]))]
+            for row in range(len(first))]
+
+
+def width_tables(cell, points):
+    """High and low width tables [related slew][load], each the larger of storing 1 and storing 0."""
+    slews, loads = len(grid.CONSTRAINT_SLEWS), len(grid.CONSTRAINT_LOAD_INDICES)
+    wanted = {(item.pin, item.output) for item in cell.widths}
+    found = {}
+    for entry in points:
+        if not isinstance(entry, dict):
+            raise CharacterizationError(f"width point {entry!r} is not a mapping")
+        name = (entry.get("pin"), entry.get("output"))
+        where = f"width {entry.get('kind')} of {name[0]} storing {entry.get('stored')!r}"
+        if name not in wanted:
+            raise CharacterizationError(f"{where} is not in the description")
+        if entry.get("kind") not in WIDTH_KINDS or entry.get("stored") not in STORED \
+                or isinstance(entry.get("stored"), bool):
+            raise CharacterizationError(f"{where}: kind or stored value unknown")
+        at = (index_of(where, entry, "g", slews), index_of(where, entry, "l", loads))
+        key = (name, entry["kind"], entry["stored"], at)
+        if key in found:
+            raise CharacterizationError(f"{where} at g{at[0]}.l{at[1]} is given twice")
+        value = finite(f"{where} at g{at[0]}.l{at[1]}", entry.get("value"))
+        if value <= 0:
+            raise CharacterizationError(f"{where} at g{at[0]}.l{at[1]} is {value:g} ns, not above zero")
+        found[key] = value
+    tables = []
+    for pin, output in [(item.pin, item.output) for item in cell.widths]:
+        entry = {"pin": pin, "output": output}
+        for kind in WIDTH_KINDS:
+            by_value = {}
+            for stored in STORED:
+                table = []
+                for g in range(slews):
+                    row = []
+                    for l in range(loads):
+                        if ((pin, output), kind, stored, (g, l)) not in found:
+                            raise CharacterizationError(f"width {kind} of {pin} storing {stored} has no value "
+                                                        f"at g{g}.l{l}")
+                        row.append(found[((pin, output), kind, stored, (g, l))])
+                    table.append(row)
+                by_value[str(stored)] = table
+            entry[kind] = worst(list(by_value.values()))
+            entry[f"{kind}_by_value"] = by_value
+        tables.append(entry)
+    return tables
+
+
+def rule_result(cell, rule):
+    """The load rule of the cell, as its session found it."""
+    if cell.load_rule is None:
+        if rule is not None:
+            raise CharacterizationError("a load rule is given for a cell that has none")
+        return None
+    if not isinstance(rule, dict):
+        raise CharacterizationError(f"the load rule of {cell.load_rule.output} has no result")
+    missing = [key for key in RULE_KEYS if key not in rule]
+    if missing:
+        raise CharacterizationError(f"the load rule gives no {missing[0]}")
+    described = (cell.load_rule.output, cell.load_rule.pin, cell.load_rule.width)
+    if (rule["output"], rule["pin"], rule["width"]) != described:
+        raise CharacterizationError(f"the load rule is of {rule['output']} {rule['pin']} {rule['width']!r}, "
+                                    f"described as {' '.join(map(str, described))}")
+    if rule["corner"] != corner_table.TYPICAL or rule["most"] != grid.rule_most(cell.drive):
+        raise CharacterizationError(f"the load rule was found at {rule['corner']} up to {rule['most']!r} pF, "
+                                    f"not at {corner_table.TYPICAL} up to {grid.rule_most(cell.drive):g} pF")
+    limit = finite("the load rule limit", rule["limit"])
+    if not grid.LEAST_LOAD < limit <= rule["most"]:
+        raise CharacterizationError(f"the load rule limit {limit:g} pF is not above {grid.LEAST_LOAD:g} pF "
+                                    f"and at most {rule['most']:g} pF")
+    if tuple(table_loads(cell)) != grid.loads(cell.drive, limit):
+        raise CharacterizationError(f"the table loads {list(table_loads(cell))} do not end at the rule limit {limit:g} pF")
+    return {key: rule[key] for key in RULE_KEYS}
+
+
+def merge(cell, corner, netlist, outcomes, rule=None):
+    """Result of one cell and corner from the fragments of its groups, and the load rule of the cell."""
+    loads = list(table_loads(cell))
     slews = list(grid.SLEWS)
-    merged = {"arcs": [], "hidden": [], "capacitance": {}, "leakage": None}
+    merged = {"arcs": [], "hidden": [], "capacitance": {}, "leakage": None,
+              "constraint_points": [], "width_points": []}
     for outcome in outcomes:
         fragment = outcome.fragment
         if not isinstance(fragment, dict):
@@ -248,8 +452,10 @@ def merge(cell, corner, netlist, outcomes):
         for key, value in fragment.items():
             if key not in FRAGMENT_KEYS:
                 raise CharacterizationError(f"tables of group {outcome.job.group} gave key {key!r}")
-            if key in ("arcs", "hidden"):
-                merged[key] += list(value)
+            if key in ("arcs", "hidden", "constraint_points", "width_points"):
+                if not isinstance(value, list):
+                    raise CharacterizationError(f"{key} of group {outcome.job.group} is not a list")
+                merged[key] += value
             elif key == "capacitance":
                 twice = sorted(set(value) & set(merged["capacitance"]))
                 if twice:
@@ -286,6 +492,25 @@ def merge(cell, corner, netlist, outcomes):
 
     transition = {pin: slews[-1] for pin in (*cell.inputs, *cell.outputs)}
     capacitance_limit = {pin: max_capacitance(arcs, loads, transition[pin], pin) for pin in cell.outputs}
+    rule = rule_result(cell, rule)
+    if rule is not None:
+        output = rule["output"]
+        capacitance_limit[output] = min(capacitance_limit[output], rule["limit"])
+
+    timing = {}
+    if rule is not None:
+        timing["load_rule"] = rule
+    if cell.constraints or cell.widths:
+        timing["constraint_axes"] = {"related_slews":     list(grid.CONSTRAINT_SLEWS),
+                                     "constrained_slews": list(grid.CONSTRAINT_SLEWS),
+                                     "loads":             list(grid.constraint_loads(loads))}
+    for key, described in (("constraint_points", cell.constraints), ("width_points", cell.widths)):
+        if merged[key] and not described:
+            raise CharacterizationError(f"{key.replace('_', ' ')} are given for a cell that has none")
+    if cell.constraints:
+        timing["constraints"] = constraint_tables(cell, merged["constraint_points"])
+    if cell.widths:
+        timing["widths"] = width_tables(cell, merged["width_points"])
 
     return {
         "cell":            cell.name,
@@ -300,6 +525,7 @@ def merge(cell, corner, netlist, outcomes):
         "hidden":          hidden,
         "capacitance":     {pin: capacitance[pin] for pin in cell.capacitance},
         "leakage":         states,
+        **timing,
         "max_capacitance": capacitance_limit,
         "max_transition":  transition,
         "sessions":        [{"group": outcome.job.group, "seconds": round(outcome.seconds, 1)}
@@ -330,8 +556,11 @@ def run_job(job, stop):
     started = time.monotonic()
     try:
         session = job.session
-        values = ngspice.run(session.deck, job.folder, session.cell, session.points, session.intervals)
-        fragment = job.tables(values)
+        if job.tables is None:
+            fragment = session.run(job.folder)
+        else:
+            values = ngspice.run(session.deck, job.folder, session.cell, session.points, session.intervals)
+            fragment = job.tables(values)
     except Exception as error:
         stop.set()
         return Outcome(job, None, time.monotonic() - started, error)
@@ -354,6 +583,97 @@ def lookup(items, table, kind):
     return found
 
 
+class Runner:
+    """Sessions in a thread pool: load rules first, then the groups that wait for them."""
+
+    def __init__(self, cells, corners, netlists, out, jobs):
+        self.cells, self.corners, self.netlists, self.out = cells, corners, netlists, out
+        self.pool = ThreadPoolExecutor(max_workers=jobs)
+        self.stop = threading.Event()
+        self.pending, self.order = set(), {}
+        self.groups = {(cell.name, corner.name): group_names(cell) for corner in corners for cell in cells}
+        self.total = sum(map(len, self.groups.values())) + sum(cell.load_rule is not None for cell in cells)
+        self.finished = {pair: [] for pair in self.groups}
+        self.described = {cell.name: cell for cell in cells}
+        self.rules = {}
+        self.written, self.errors, self.ended = [], [], 0
+
+    def submit(self, jobs):
+        for job in jobs:
+            future = self.pool.submit(run_job, job, self.stop)
+            self.order[future] = len(self.order)
+            self.pending.add(future)
+
+    def start(self):
+        self.submit(rule_jobs(self.cells, self.netlists, self.out)
+                    + plan(self.cells, self.corners, self.netlists, self.out, loaded=False))
+
+    def ruled(self, outcome):
+        """Table loads of a cell from its load rule, and its sessions that waited for them."""
+        cell = outcome.job.cell
+        rule = outcome.fragment.get("load_rule") if isinstance(outcome.fragment, dict) else None
+        if set(outcome.fragment or {}) != {"load_rule"} or not isinstance(rule, dict):
+            raise CharacterizationError(f"{cell.name} load rule: the session gave no load_rule alone")
+        try:
+            loads = grid.loads(cell.drive, rule.get("limit"))
+        except grid.GridError as error:
+            raise CharacterizationError(f"{cell.name} load rule: {error}") from None
+        self.rules[cell.name] = rule
+        self.described[cell.name] = replace(cell, table_loads=loads)
+        self.submit(plan([self.described[cell.name]], self.corners, self.netlists, self.out, loaded=True))
+
+    def ended_job(self, outcome):
+        job = outcome.job
+        self.ended += 1
+        progress(job, self.ended, self.total, outcome.seconds, failed=outcome.error is not None)
+        if outcome.error is not None:
+            failed = outcome.error
+            self.errors.append(failure(job, failed) if isinstance(failed, FAILURES) else failed)
+            return
+        if job.rule:
+            if not self.errors:
+                self.ruled(outcome)
+            return
+
+        # merge once every group of the cell and corner has ended
+        pair = (job.cell.name, job.corner.name)
+        self.finished[pair].append(outcome)
+        if len(self.finished[pair]) < len(self.groups[pair]) or self.errors:
+            return
+        order = self.groups[pair]
+        outcomes = sorted(self.finished[pair], key=lambda item: order.index(item.job.group))
+        cell = self.described[job.cell.name]
+        try:
+            result = merge(cell, job.corner, job.netlist, outcomes, self.rules.get(cell.name))
+        except CharacterizationError as error:
+            raise CharacterizationError(f"{cell.name} {job.corner.name} result: {error}") from error
+        path = result_path(self.out, cell, job.corner)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        files.write_atomic(path, result_text(result))
+        self.written.append(path)
+
+    def run(self):
+        with self.pool:
+            try:
+                self.start()
+                while self.pending:
+                    done, self.pending = wait(self.pending, return_when=FIRST_COMPLETED)
+                    # in the order of submission, which is the order of ending on one worker
+                    for future in sorted(done, key=self.order.get):
+                        outcome = future.result()
+                        if outcome is None:
+                            continue
+                        try:
+                            self.ended_job(outcome)
+                        except CharacterizationError as error:
+                            self.stop.set()
+                            self.errors.append(error)
+            except BaseException:
+                self.stop.set()
+                raise
+        return self.written
+
+
 def characterize(cells, corners, netlists, out, jobs=None):
     """Run every session of the cells at the corners and write out/CORNER/CELL.json."""
     cells = lookup(cells, descriptions.cell, "cell")
@@ -361,62 +681,22 @@ def characterize(cells, corners, netlists, out, jobs=None):
     jobs = len(os.sched_getaffinity(0)) if jobs is None else jobs
     if isinstance(jobs, bool) or not isinstance(jobs, int) or jobs < 1:
         raise CharacterizationError(f"jobs {jobs!r} is not a whole number of at least 1")
-
-    planned = plan(cells, corners, netlists, out)
-    pairs = {}
-    for job in planned:
-        pairs.setdefault((job.cell.name, job.corner.name), []).append(job)
+    for cell in cells:
+        netlist_of(cell, netlists)
 
     # Remove earlier results first, so that a failed run leaves none of them behind.
     for cell in cells:
         for corner in corners:
             result_path(out, cell, corner).unlink(missing_ok=True)
 
-    stop = threading.Event()
-    finished = {pair: [] for pair in pairs}
-    written, errors, ended = [], [], 0
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        try:
-            futures = [pool.submit(run_job, job, stop) for job in planned]
-            for future in as_completed(futures):
-                outcome = future.result()
-                if outcome is None:
-                    continue
-                ended += 1
-                job = outcome.job
-                progress(job, ended, len(planned), outcome.seconds, failed=outcome.error is not None)
-                if outcome.error is not None:
-                    failed = outcome.error
-                    errors.append(failure(job, failed) if isinstance(failed, FAILURES) else failed)
-                    continue
-
-                # merge once every group of the cell and corner has ended
-                pair = (job.cell.name, job.corner.name)
-                finished[pair].append(outcome)
-                if len(finished[pair]) < len(pairs[pair]) or errors:
-                    continue
-                order = [item.group for item in pairs[pair]]
-                outcomes = sorted(finished[pair], key=lambda item: order.index(item.job.group))
-                try:
-                    result = merge(job.cell, job.corner, job.netlist, outcomes)
-                except CharacterizationError as error:
-                    stop.set()
-                    errors.append(CharacterizationError(f"{job.cell.name} {job.corner.name} result: {error}"))
-                    continue
-                path = result_path(out, job.cell, job.corner)
-                path.parent.mkdir(parents=True, exist_ok=True)
-                files.write_atomic(path, result_text(result))
-                written.append(path)
-        except BaseException:
-            stop.set()
-            raise
-
-    if errors:
-        first = errors[0]
+    runner = Runner(cells, corners, netlists, out, jobs)
+    written = runner.run()
+    if runner.errors:
+        first = runner.errors[0]
         if not isinstance(first, CharacterizationError):
             raise first
-        if len(errors) > 1:
-            more = f"{len(errors) - 1} more session{'s' if len(errors) > 2 else ''}"
-            raise CharacterizationError(f"{first} ({more} failed)") from first
+        if len(runner.errors) > 1:
+            count = len(runner.errors) - 1
+            raise CharacterizationError(f"{first} ({count} more session{'s' if count > 1 else ''} failed)") from first
         raise first
     return written

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from sidelatch import ngspice
 from sidelatch.characterize import grid
-from sidelatch.characterize.cells import input_steps, settled_levels
+from sidelatch.characterize.cells import input_steps, settled_levels, table_loads
 from sidelatch.characterize.netlist import GROUND_PORTS, SUPPLY_PORTS
 from sidelatch.characterize.netlist import ports as netlist_ports
 from sidelatch.characterize.session import CharacterizationError, Session
@@ -129,7 +129,7 @@ def arc_set(cell, index, label, arc):
         check_condition(cell, arc.when, stimulus.vectors, owner)
         probes[edge] = tuple(Probe(f"a{index}{edge[0]}{slot}", steps, arc.related, stimulus.direction,
                                    arc.output, side_loads(cell, arc.output))
-                             for slot in range(len(grid.loads(cell.drive))))
+                             for slot in range(len(table_loads(cell))))
     return ArcSet(label, arc, probes)
 
 
@@ -187,7 +187,7 @@ def tail(load, drive):
 
 def arc_window(cell, slew_index, load_index):
     """Edge window from the start of the ramp, over which the supply charge is integrated."""
-    return grid.ramp_time(grid.SLEWS[slew_index]) + tail(grid.loads(cell.drive)[load_index], cell.drive)
+    return grid.ramp_time(grid.SLEWS[slew_index]) + tail(table_loads(cell)[load_index], cell.drive)
 
 
 def toggle_window(slew_index):
@@ -196,7 +196,7 @@ def toggle_window(slew_index):
 
 def schedule(cell):
     """Runs of table points of similar windows, shortest first; the first run also settles static currents."""
-    loads = grid.loads(cell.drive)
+    loads = table_loads(cell)
     points = sorted(((slew, load) for slew in range(len(grid.SLEWS)) for load in range(len(loads))),
                     key=lambda point: (arc_window(cell, *point), point))
     return [Run(index, STATIC_HOLD if index == 0 else HOLD,
@@ -261,7 +261,7 @@ class Plan:
 
     def __init__(self, cell, group, run):
         self.slews, self.loads, self.windows = {}, {}, {}
-        loads = grid.loads(cell.drive)
+        loads = table_loads(cell)
         for entry in group.arcs:
             for edge in EDGES:
                 for probe, (slew_index, load_index) in zip(entry.probes[edge], run.points):
@@ -416,7 +416,7 @@ def deck(cell, corner, netlist, pin):
 # -----------------------------------------------------------------------------
 
 def arc_points(cell, supply, label):
-    loads = grid.loads(cell.drive)
+    loads = table_loads(cell)
     longest = max(arc_window(cell, len(grid.SLEWS) - 1, index) for index in range(len(loads))) * NANO
     energy = ENERGY_BOUND * cell.drive * PICO / supply
     points, intervals = [], {}
@@ -520,7 +520,7 @@ def energy(charge, static, window, supply, load=0.0, swing=0.0):
 
 def arc_tables(cell, corner, values, entry):
     arc, label = entry.arc, entry.label
-    loads = grid.loads(cell.drive)
+    loads = table_loads(cell)
     result = {"related": arc.related, "output": arc.output, "timing_type": arc.timing_type,
               "sense": arc.sense, "when": arc.when}
     for edge in EDGES:

@@ -22,6 +22,17 @@ LIBRARY   = "sidelatch"
 
 SUPPLIES = {"VPWR": "supply1", "VPB": "supply1", "VGND": "supply0", "VNB": "supply0"}
 EDGES    = {"rising_edge": "posedge", "falling_edge": "negedge"}
+CLOSING  = {"rising": "posedge", "falling": "negedge"}
+
+# names of the template variables in messages
+AXES = {
+    "input_net_transition":                     "input slew",
+    "total_output_net_capacitance":             "load",
+    "related_pin_transition":                   "related slew",
+    "constrained_pin_transition":               "constrained slew",
+    "related_out_total_output_net_capacitance": "load",
+}
+SETUPHOLD_NOTE = "// $setuphold, since $setup and $hold take no negative limit"
 
 
 class VerilogError(ValueError):
@@ -37,73 +48,176 @@ def text(value):
     return getattr(value, "value", value)
 
 
+def bracket(axis, point, name):
+    """Lower index and share of the step of point on axis, which must hold it."""
+    if len(axis) < 2 or any(low >= high for low, high in zip(axis, axis[1:])):
+        raise VerilogError(f"{name} axis {axis} is not increasing")
+    if not axis[0] <= point <= axis[-1]:
+        raise VerilogError(f"{name} {point:.9g} is outside {axis[0]:g} to {axis[-1]:g}")
+    low = min(bisect.bisect_right(axis, point) - 1, len(axis) - 2)
+    return low, (point - axis[low]) / (axis[low + 1] - axis[low])
+
+
+def multilinear(axes, values, point):
+    """Value of a table at point, linear along each axis between its entries.
+
+    axes holds (name, index) pairs, values is nested one list deep for each axis,
+    and a point outside an axis is refused.
+    """
+    axes = [(name, [float(value) for value in index]) for name, index in axes]
+
+    def fits(values, sizes):
+        if not sizes:
+            return not isinstance(values, (list, tuple))
+        return isinstance(values, (list, tuple)) and len(values) == sizes[0] \
+            and all(fits(inner, sizes[1:]) for inner in values)
+
+    if not fits(values, [len(index) for _, index in axes]):
+        sizes = " by ".join(str(len(index)) for _, index in axes)
+        raise VerilogError(f"table does not fit its axes of {sizes} points")
+    steps = [bracket(index, value, name) for (name, index), value in zip(axes, point)]
+
+    def reduce(values, steps):
+        if not steps:
+            return float(values)
+        (low, share), rest = steps[0], steps[1:]
+        return reduce(values[low], rest) * (1 - share) + reduce(values[low + 1], rest) * share
+
+    return reduce(values, steps)
+
+
 def interpolate(index_1, index_2, values, slew, load):
     """Bilinear value of a table at (slew, load), which must lie inside both axes."""
-    index_1, index_2 = [float(value) for value in index_1], [float(value) for value in index_2]
-    values = [[float(value) for value in line] for line in values]
-    if len(index_1) < 2 or len(index_2) < 2 or len(values) != len(index_1) \
-            or any(len(line) != len(index_2) for line in values):
-        raise VerilogError(f"table does not fit axes of {len(index_1)} slews and {len(index_2)} loads")
-
-    def bracket(axis, point, name):
-        if any(low >= high for low, high in zip(axis, axis[1:])):
-            raise VerilogError(f"{name} axis {axis} is not increasing")
-        if not axis[0] <= point <= axis[-1]:
-            raise VerilogError(f"{name} {point:g} is outside {axis[0]:g} to {axis[-1]:g}")
-        low = min(bisect.bisect_right(axis, point) - 1, len(axis) - 2)
-        return low, (point - axis[low]) / (axis[low + 1] - axis[low])
-
-    row, across = bracket(index_1, slew, "input slew")
-    column, down = bracket(index_2, load, "load")
-    near = values[row][column] * (1 - down) + values[row][column + 1] * down
-    far = values[row + 1][column] * (1 - down) + values[row + 1][column + 1] * down
-    return near * (1 - across) + far * across
+    return multilinear((("input slew", index_1), ("load", index_2)), values, (slew, load))
 
 
-def axis(table, template, key, where):
-    if key in table:
-        return table.get_array(key)[0].tolist()
-    if template is not None and key in template:
-        return template.get_array(key)[0].tolist()
-    raise VerilogError(f"{where} has no {key}")
+def trilinear(index_1, index_2, index_3, values, related, constrained, load):
+    """Value of a constraint table [related][constrained][load], which must hold the point."""
+    axes = (("related slew", index_1), ("constrained slew", index_2), ("load", index_3))
+    return multilinear(axes, values, (related, constrained, load))
 
 
-def table_value(library, timing, kind, where, slew, load):
+def table_value(library, timing, kind, where, point):
+    """Value of the one kind table of a timing group at point {template variable: value}."""
     found = timing.get_groups(kind)
     if len(found) != 1:
         raise VerilogError(f"{where} has {len(found)} {kind} tables, not 1")
+    where = f"{where} {kind}"
     table = found[0]
     name = text(table.args[0]) if table.args else None
     templates = [group for group in library.get_groups("lu_table_template") if group.args and text(group.args[0]) == name]
-    template = templates[0] if templates else None
-    index_1 = axis(table, template, "index_1", f"{where} {kind}")
-    index_2 = axis(table, template, "index_2", f"{where} {kind}")
+    if len(templates) != 1:
+        raise VerilogError(f"{where}: {len(templates)} templates {name}, not 1")
+    template = templates[0]
+
+    axes = []
+    for place in range(1, 4):
+        variable = text(template.get(f"variable_{place}", ""))
+        if not variable:
+            break
+        if variable not in point:
+            raise VerilogError(f"{where}: template {name} variable_{place} is {variable}, "
+                               f"not one of {', '.join(point)}")
+        key = f"index_{place}"
+        source = table if key in table else template if key in template else None
+        if source is None:
+            raise VerilogError(f"{where} has no {key}")
+        axes.append((variable, source.get_array(key)[0].tolist()))
+    if sorted(variable for variable, _ in axes) != sorted(point):
+        raise VerilogError(f"{where}: template {name} has variables {[variable for variable, _ in axes]}, "
+                           f"not {list(point)}")
     if "values" not in table:
-        raise VerilogError(f"{where} {kind} has no values")
+        raise VerilogError(f"{where} has no values")
+
     try:
-        return interpolate(index_1, index_2, table.get_array("values").tolist(), slew, load)
+        rows = table.get_array("values").tolist()
+        if len(axes) == 3:
+            count, depth = len(axes[1][1]), len(axes[2][1])
+            if len(rows) != len(axes[0][1]) * count or any(len(line) != depth for line in rows):
+                raise VerilogError(f"{len(rows)} rows of values do not fit axes of "
+                                   f"{' by '.join(str(len(index)) for _, index in axes)} points")
+            rows = [rows[start:start + count] for start in range(0, len(rows), count)]
+        return multilinear([(AXES.get(variable, variable), index) for variable, index in axes], rows,
+                           [point[variable] for variable, _ in axes])
     except (VerilogError, ValueError) as error:
-        raise VerilogError(f"{where} {kind}: {error}") from None
+        raise VerilogError(f"{where}: {error}") from None
+
+
+def cell_group(library, description):
+    found = [group for group in library.get_groups("cell") if group.args and text(group.args[0]) == description.name]
+    if len(found) != 1:
+        raise VerilogError(f"Liberty has {len(found)} cells {description.name}, not 1")
+    return found[0]
+
+
+def pin_group(library, description, pin):
+    pins = [group for group in cell_group(library, description).get_groups("pin")
+            if group.args and text(group.args[0]) == pin]
+    if len(pins) != 1:
+        raise VerilogError(f"Liberty cell {description.name} has {len(pins)} pins {pin}, not 1")
+    return pins[0]
+
+
+def timing_group(library, description, pin, related, timing_type, where, output=None, when=""):
+    """The one timing group of pin with this related pin, type, related output and condition."""
+    timings = [group for group in pin_group(library, description, pin).get_groups("timing")
+               if text(group.get("related_pin")) == related
+               and text(group.get("timing_type", "combinational")) == timing_type
+               and (output is None or text(group.get("related_output_pin")) == output)
+               and text(group.get("when", "")) == when]
+    if len(timings) != 1:
+        raise VerilogError(f"{where}: {len(timings)} timing groups, not 1")
+    return timings[0]
 
 
 def arc_delays(library, description, arc):
     """(rise, fall) delay of one arc at the nominal slew and load (ns)."""
     where = f"Liberty cell {description.name} arc {arc.related}-{arc.output} {arc.timing_type}"
-    found = [group for group in library.get_groups("cell") if group.args and text(group.args[0]) == description.name]
-    if len(found) != 1:
-        raise VerilogError(f"Liberty has {len(found)} cells {description.name}, not 1")
-    pins = [group for group in found[0].get_groups("pin") if group.args and text(group.args[0]) == arc.output]
-    if len(pins) != 1:
-        raise VerilogError(f"Liberty cell {description.name} has {len(pins)} pins {arc.output}, not 1")
-    timings = [group for group in pins[0].get_groups("timing")
-               if text(group.get("related_pin")) == arc.related
-               and text(group.get("timing_type", "combinational")) == arc.timing_type
-               and text(group.get("when", "")) == arc.when]
-    if len(timings) != 1:
-        raise VerilogError(f"{where}: {len(timings)} timing groups, not 1")
-    slew, load = grid.NOMINAL_SLEW, grid.nominal_load(description.drive)
-    return (table_value(library, timings[0], "cell_rise", where, slew, load),
-            table_value(library, timings[0], "cell_fall", where, slew, load))
+    timing = timing_group(library, description, arc.output, arc.related, arc.timing_type, where, when=arc.when)
+    point = {"input_net_transition":         grid.NOMINAL_SLEW,
+             "total_output_net_capacitance": grid.nominal_load(description.drive)}
+    return (table_value(library, timing, "cell_rise", where, point),
+            table_value(library, timing, "cell_fall", where, point))
+
+
+def constraint_point(description, constrained=True):
+    """Nominal point of the constraint tables, or of the width tables, which have no constrained pin."""
+    point = {"related_pin_transition":                   grid.NOMINAL_SLEW,
+             "constrained_pin_transition":               grid.NOMINAL_SLEW,
+             "related_out_total_output_net_capacitance": grid.nominal_load(description.drive)}
+    if not constrained:
+        del point["constrained_pin_transition"]
+    return point
+
+
+def constraint_limits(library, description):
+    """Setup and hold of each constraint, each the larger of rise and fall at the nominal point (ns)."""
+    point = constraint_point(description)
+    limits = []
+    for constraint in description.constraints:
+        found = []
+        for kind in ("setup", "hold"):
+            timing_type = f"{kind}_{constraint.edge}"
+            where = f"Liberty cell {description.name} {timing_type} of {constraint.pin} to {constraint.related}"
+            timing = timing_group(library, description, constraint.pin, constraint.related, timing_type, where,
+                                  output=constraint.output)
+            found.append(max(table_value(library, timing, f"{edge}_constraint", where, point)
+                             for edge in ("rise", "fall")))
+        limits.append((constraint, *found))
+    return limits
+
+
+def width_limits(library, description):
+    """Least high and low width of each width pin at the nominal point (ns)."""
+    point = constraint_point(description, constrained=False)
+    limits = []
+    for width in description.widths:
+        where = f"Liberty cell {description.name} min_pulse_width of {width.pin}"
+        timing = timing_group(library, description, width.pin, width.pin, "min_pulse_width", where,
+                              output=width.output)
+        limits.append((width, table_value(library, timing, "rise_constraint", where, point),
+                       table_value(library, timing, "fall_constraint", where, point)))
+    return limits
 
 
 # -----------------------------------------------------------------------------
@@ -118,10 +232,33 @@ def expression(function, where):
 
 
 def delay(value):
-    return f"{value:.6f}"
+    """Value in ns with 6 decimals, with no negative zero."""
+    written = f"{value:.6f}"
+    return written[1:] if written.startswith("-") and not written.strip("-0.") else written
 
 
-def model(description, ports, delays):
+def timing_checks(description, constraints, widths):
+    """Timing check lines of the specify block."""
+    lines = []
+    for constraint, setup, hold in constraints:
+        edge = CLOSING.get(constraint.edge)
+        if edge is None:
+            raise VerilogError(f"{description.name} constraint of {constraint.pin}: no edge {constraint.edge!r}")
+        clock = f"{edge} {constraint.related}"
+        if float(delay(setup)) < 0 or float(delay(hold)) < 0:
+            lines += [SETUPHOLD_NOTE, f"$setuphold({clock}, {constraint.pin}, {delay(setup)}, {delay(hold)});"]
+        else:
+            lines += [f"$setup({constraint.pin}, {clock}, {delay(setup)});",
+                      f"$hold({clock}, {constraint.pin}, {delay(hold)});"]
+    for width, high, low in widths:
+        for edge, value in (("posedge", high), ("negedge", low)):
+            if not float(delay(value)) > 0:
+                raise VerilogError(f"{description.name} {edge} width of {width.pin} is {value:g} ns, not positive")
+            lines.append(f"$width({edge} {width.pin}, {delay(value)});")
+    return lines
+
+
+def model(description, ports, delays, constraints=(), widths=()):
     """module ... endmodule of one cell, with its specify paths."""
     name = description.name
     signals = [port for port in ports if port not in SUPPLIES]
@@ -176,6 +313,9 @@ def model(description, ports, delays):
     column = max(len(path) for path, _, _ in paths)
     lines += ["", "    specify"]
     lines += [f"        {path:<{column}} = ({delay(rise)}, {delay(fall)});" for path, rise, fall in paths]
+    checks = timing_checks(description, constraints, widths)
+    if checks:
+        lines += [""] + [f"        {line}" for line in checks]
     lines += ["    endspecify", "", "endmodule", "`endcelldefine", ""]
     return "\n".join(lines)
 
@@ -211,9 +351,11 @@ def models(liberty, names=None):
             raise VerilogError(str(error)) from None
         try:
             delays = [arc_delays(library, description, arc) for arc in description.arcs]
+            constraints = constraint_limits(library, description)
+            widths = width_limits(library, description)
         except VerilogError as error:
             raise VerilogError(f"{path}: {error}") from None
-        found[name] = model(description, ports, delays)
+        found[name] = model(description, ports, delays, constraints, widths)
     return found
 
 

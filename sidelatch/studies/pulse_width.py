@@ -390,8 +390,8 @@ def report(outcome, commit):
         f"xschem diffusion defaults ({corners.DIFFUSION_LENGTH:.2f} um diffusion length). D is set to the "
         f"new value {DATA_LEAD / 1000:g} ns before GATE rises, and GATE stays high for a width w measured "
         f"between the 50% points of {EDGE} ps edges. A pulse narrower than its edges is a triangle with "
-        f"the same 50% points. Q is loaded with {loads}, the largest table load for drive 1 "
-        f"(architecture section 6). A value counts as stored when Q lies within {RAIL_SHARE:.0%} of its "
+        f"the same 50% points. Q is loaded with {loads}, the largest load per unit of drive of the "
+        f"table grid (architecture section 6). A value counts as stored when Q lies within {RAIL_SHARE:.0%} of its "
         f"rail {CHECK_DELAY / 1000:g} ns after the falling edge of GATE. Each run also requires that Q "
         "holds the old value just before GATE rises, and an undecided or missing point stops the study.")
     lines += paragraph(

@@ -39,16 +39,75 @@ LEAKAGE = {"si_clkbuf_4": (0.6214, 0.3528),
 # corner scale of delay, energy and leakage
 SCALE = {"tt_025C_1v80": (1.0, 1.0, 1.0), "ss_100C_1v60": (1.72, 0.81, 6.4)}
 
+# load rule of si_dlxtp_1 (pF), the same at both corners
+LIMIT = 0.0371
+
+# Constraint = intrinsic + g * GATE slew + d * D slew + l * load + gl * GATE slew * load,
+# linear in each axis, so that interpolation between points gives the formula again.
+# Setup rise is over setup fall, hold fall over hold rise, both holds negative.
+CONSTRAINTS = {
+    ("setup_falling", "rise"): (0.052, 0.21, 0.34, 1.9, 0.4),
+    ("setup_falling", "fall"): (0.047, 0.18, 0.29, 1.6, 0.3),
+    ("hold_falling", "rise"):  (-0.024, 0.05, -0.13, -1.3, -0.2),
+    ("hold_falling", "fall"):  (-0.018, 0.06, -0.11, -1.1, -0.1),
+}
+# widths = intrinsic + g * GATE slew + l * load + gl * GATE slew * load, and the lesser
+# of the two stored values the larger less an offset
+WIDTHS = {"high": ((0.121, 0.09, 2.4, 0.6), {"1": 0.0, "0": 0.003}),
+          "low":  ((0.104, 0.07, 0.9, 0.2), {"1": 0.002, "0": 0.0})}
+
 
 def figure(coefficients, slew, load, scale):
     intrinsic, share, resistance = coefficients
     return round(scale * (intrinsic + share * slew + 0.05 * slew * slew + resistance * load), 7)
 
 
+def constraint(coefficients, related, constrained, load, scale):
+    intrinsic, g, d, l, gl = coefficients
+    return round(scale * (intrinsic + g * related + d * constrained + l * load + gl * related * load), 7)
+
+
+def width(coefficients, related, load, scale, less=0.0):
+    intrinsic, g, l, gl = coefficients
+    return round(scale * (intrinsic + g * related + l * load + gl * related * load) - less, 7)
+
+
+def constraint_keys(description, loads, scale):
+    """load_rule, constraint_axes, constraints and widths of a cell with a load rule."""
+    slews = grid.CONSTRAINT_SLEWS
+    axis = grid.constraint_loads(loads)
+    constraints = []
+    for item in description.constraints:
+        for kind in ("setup", "hold"):
+            timing_type = f"{kind}_{item.edge}"
+            entry = {"pin": item.pin, "related": item.related, "output": item.output, "timing_type": timing_type}
+            for edge in ("rise", "fall"):
+                model = CONSTRAINTS[timing_type, edge]
+                entry[edge] = [[[constraint(model, g, d, l, scale) for l in axis] for d in slews] for g in slews]
+            constraints.append(entry)
+    widths = []
+    for item in description.widths:
+        entry = {"pin": item.pin, "output": item.output}
+        for kind, (model, offsets) in WIDTHS.items():
+            entry[kind] = [[width(model, g, l, scale) for l in axis] for g in slews]
+            entry[f"{kind}_by_value"] = {value: [[width(model, g, l, scale, less) for l in axis] for g in slews]
+                                         for value, less in offsets.items()}
+        widths.append(entry)
+    rule = description.load_rule
+    return {
+        "load_rule": {"output": rule.output, "pin": rule.pin, "width": rule.width, "corner": corners.TYPICAL,
+                      "limit": LIMIT, "most": grid.rule_most(description.drive)},
+        "constraint_axes": {"related_slews": list(slews), "constrained_slews": list(slews), "loads": list(axis)},
+        "constraints": constraints,
+        "widths": widths,
+    }
+
+
 for corner in corners.corners().values():
     delay_scale, energy_scale, leakage_scale = SCALE[corner.name]
     for description in cells.CELLS.values():
-        loads = grid.loads(description.drive)
+        ruled = description.load_rule is not None
+        loads = grid.loads(description.drive, LIMIT if ruled else None)
         arcs = []
         for arc in description.arcs:
             model = ARCS[description.name, arc.related]
@@ -80,6 +139,12 @@ for corner in corners.corners().values():
             "max_transition": {pin: grid.SLEWS[-1] for pin in (*description.inputs, *description.outputs)},
             "sessions": [{"group": group, "seconds": 20.0} for group in (*description.inputs, "leakage")],
         }
+        if ruled:
+            result.update(constraint_keys(description, loads, delay_scale))
+            groups = ("D-GATE.g0", "D-GATE.g1", "D-GATE.g2", "GATE.width")
+            if corner.name == corners.TYPICAL:
+                groups = ("Q.load_rule",) + groups
+            result["sessions"] += [{"group": group, "seconds": 40.0} for group in groups]
         path = OUT / corner.name / f"{description.name}.json"
         path.parent.mkdir(parents=True, exist_ok=True)
         text = json.dumps(result, indent=1)

@@ -1,0 +1,781 @@
+# =============================================================================
+# constraint.py    setup, hold, pulse widths and load rule of a latch
+# =============================================================================
+
+import json
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from liberty.parser import LibertyParserError, parse_liberty
+
+from sidelatch import ngspice
+from sidelatch.characterize import grid, search
+from sidelatch.characterize.netlist import GROUND_PORTS, SUPPLY_PORTS
+from sidelatch.characterize.netlist import ports as netlist_ports
+from sidelatch.characterize.session import CharacterizationError
+from sidelatch.characterize.transient import SECOND_TO_NS, seconds
+from sidelatch.corners import TYPICAL
+
+ROOT = Path(__file__).resolve().parents[2]
+
+# Pass criteria: setup delay over the long-offset delay, the time by which Q may
+# lead the GATE-to-Q delay of a long low pulse (ns), distance of the final level
+# from its rail (share of supply), and the margin added to the hold (ns).
+SETUP_FACTOR = 1.05
+LOW_MARGIN   = 0.002
+FINAL_SHARE  = 0.1
+HOLD_MARGIN  = 0.002
+
+# Search centres where the committed library holds no table (ns, pF per unit of drive).
+DEFAULT_SETUP         = 0.05
+DEFAULT_HOLD          = 0.0
+DEFAULT_WIDTH         = 0.15
+DEFAULT_LOAD_PER_UNIT = 0.02
+
+# First bracket (steps either side of the centre), least width (ns), and the
+# steps that one point may take before its session stops.
+HALF_STEPS      = 4
+LEAST_WIDTH     = 0.001
+STEPS_PER_POINT = 40
+
+# Segment times (ns). Settling is sized on Q at ss_100C_1v60, where Q comes
+# within 0.5% of its rail 0.3 ns plus 27 ns per pF after a step of D. In a
+# high-width segment D moves HOLD_GAP after GATE closes and LEAD before the pulse.
+SETTLE_BASE  = 0.4
+SETTLE_SLOPE = 30.0
+HOLD_GAP     = 0.5
+LEAD         = 0.5
+
+# Pulse widths closer than this to the ramp time are drawn as a peak (ns).
+TIME_TOLERANCE = 1e-6
+
+# Accepted printed values: Q before the edges (share of supply from its rail),
+# levels (share of supply beyond the rails) and times (s).
+START_SHARE  = 0.05
+LEVEL_MARGIN = 0.2
+TIME_BOUND   = 1e-6
+
+EDGES       = ("rise", "fall")
+STORED      = (1, 0)
+WIDTH_KINDS = ("high", "low")
+RULE_SEARCH = "rule"
+
+FRAGMENT_KEYS = {"constraint": "constraint_points", "width": "width_points", "rule": "load_rule"}
+
+
+# -----------------------------------------------------------------------------
+# Pass criteria (ns, V)
+# -----------------------------------------------------------------------------
+
+def near_rail(level, rail, supply):
+    """Whether a level lies within FINAL_SHARE of supply of rail 0 or rail 1."""
+    if rail:
+        return level >= (1 - FINAL_SHARE) * supply
+    return level <= FINAL_SHARE * supply
+
+
+def old_side(level, old, supply):
+    """Whether a level stays strictly on the side of 50% that holds the old value."""
+    middle = grid.DELAY_THRESHOLD * supply
+    return level < middle if old == 0 else level > middle
+
+
+def setup_passes(delay, long_delay, window, end, new, supply):
+    """Q crossed 50% towards new inside the window, at most SETUP_FACTOR times the
+    long-offset delay after D, and ended near the new rail."""
+    crossed = delay < window - grid.STEP
+    return crossed and delay <= SETUP_FACTOR * long_delay and near_rail(end, new, supply)
+
+
+def hold_passes(excursion, end, old, supply):
+    """Q stayed on the old side of 50% after the GATE edge and ended near the old rail."""
+    return old_side(excursion, old, supply) and near_rail(end, old, supply)
+
+
+def high_passes(end, stored, supply):
+    """The high pulse stored its value."""
+    return near_rail(end, stored, supply)
+
+
+def low_passes(delay, long_delay, end, stored, supply):
+    """Q crossed 50% towards stored no sooner than LOW_MARGIN before the GATE-to-Q delay of a
+    long low pulse after GATE rose, and ended near the stored rail: the data that moved in
+    the low phase was held off until GATE rose."""
+    # A margin in time and not a share of the delay: a pulse too short to close the latch lets
+    # Q lead by 10 ps to 40 ps at any load, which is under 5% of the delay at the largest load.
+    return delay >= long_delay - LOW_MARGIN and near_rail(end, stored, supply)
+
+
+def rule_passes(ends, supply):
+    """A high pulse stored both values; ends maps the stored value to Q at the end."""
+    return all(high_passes(ends[stored], stored, supply) for stored in STORED)
+
+
+def hold_value(result):
+    """Hold of the table from the smallest passing offset (ns)."""
+    return result + HOLD_MARGIN
+
+
+# -----------------------------------------------------------------------------
+# Committed tables
+# -----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Committed:
+    """Tables of a committed library; a table that the file does not hold is absent."""
+    path:        Path
+    corner:      str
+    constraints: dict
+    widths:      dict
+    loads:       dict
+
+
+def text(value):
+    """String of a Liberty attribute, quoted or not."""
+    return str(getattr(value, "value", value))
+
+
+def named(groups, kind, name, where):
+    found = [group for group in groups.get_groups(kind) if group.args and text(group.args[0]) == name]
+    if len(found) > 1:
+        raise CharacterizationError(f"{where} holds {len(found)} {kind} groups {name}")
+    return found[0] if found else None
+
+
+def timings(pin, where, **wanted):
+    found = [group for group in pin.get_groups("timing")
+             if all(text(group.get(key, "")) == value for key, value in wanted.items())]
+    if len(found) > 1:
+        raise CharacterizationError(f"{where} holds {len(found)} timing groups of "
+                                    f"{' '.join(f'{key} {value}' for key, value in wanted.items())}")
+    return found[0] if found else None
+
+
+def table_rows(timing, kind, rows, columns, where):
+    """Values of one table as rows of numbers, or None where the table is absent."""
+    tables = timing.get_groups(kind)
+    if not tables:
+        return None
+    if len(tables) > 1:
+        raise CharacterizationError(f"{where} {kind} is given {len(tables)} times")
+    lines = tables[0].get("values")
+    if not isinstance(lines, list) or len(lines) != rows:
+        raise CharacterizationError(f"{where} {kind} does not hold {rows} rows of {columns} values")
+    found = []
+    for line in lines:
+        fields = text(line).split(",")
+        try:
+            numbers = [float(field) for field in fields]
+        except ValueError:
+            raise CharacterizationError(f"{where} {kind} row {text(line)!r} is not a row of numbers") from None
+        if len(numbers) != columns or not all(math.isfinite(number) for number in numbers):
+            raise CharacterizationError(f"{where} {kind} row {text(line)!r} does not hold {columns} finite values")
+        found.append(numbers)
+    return found
+
+
+def committed(cell, corner, folder=ROOT / "lib"):
+    """Committed setup, hold and width tables of the cell at the corner, and its output loads (pF)."""
+    path = Path(folder) / f"sidelatch__{corner.name}.lib"
+    result = Committed(path, corner.name, {}, {}, {})
+    if not path.is_file():
+        return result
+    try:
+        library = parse_liberty(path.read_text())
+    except (OSError, UnicodeDecodeError, LibertyParserError) as error:
+        raise CharacterizationError(f"committed library {path} cannot be read: {error}") from None
+    if getattr(library, "group_name", None) != "library":
+        raise CharacterizationError(f"committed library {path} holds no library group")
+    where = f"committed library {path} cell {cell.name}"
+    group = named(library, "cell", cell.name, f"committed library {path}")
+    if group is None:
+        return result
+
+    slews = len(grid.CONSTRAINT_SLEWS)
+    loads = len(grid.CONSTRAINT_LOAD_INDICES)
+    for item in cell.constraints:
+        pin = named(group, "pin", item.pin, where)
+        for kind in ("setup", "hold"):
+            timing_type = f"{kind}_{item.edge}"
+            timing = None if pin is None else timings(pin, f"{where} pin {item.pin}", related_pin=item.related,
+                                                      related_output_pin=item.output, timing_type=timing_type)
+            for edge in EDGES:
+                rows = None if timing is None else table_rows(
+                    timing, f"{edge}_constraint", slews * slews, loads, f"{where} pin {item.pin} {timing_type}")
+                if rows is not None:
+                    result.constraints[(item.pin, item.related, item.output, timing_type, edge)] = \
+                        [[rows[g * slews + d] for d in range(slews)] for g in range(slews)]
+    for item in cell.widths:
+        pin = named(group, "pin", item.pin, where)
+        timing = None if pin is None else timings(pin, f"{where} pin {item.pin}", related_output_pin=item.output,
+                                                  timing_type="min_pulse_width")
+        for kind, table in (("high", "rise_constraint"), ("low", "fall_constraint")):
+            rows = None if timing is None else table_rows(timing, table, slews, loads,
+                                                          f"{where} pin {item.pin} min_pulse_width")
+            if rows is not None:
+                result.widths[(item.pin, item.output, kind)] = rows
+    for output in cell.outputs:
+        pin = named(group, "pin", output, where)
+        if pin is None or pin.get("max_capacitance") is None:
+            continue
+        value = pin.get("max_capacitance")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise CharacterizationError(f"{where} pin {output} max_capacitance {text(value)!r} is not a number")
+        result.loads[output] = float(value)
+    return result
+
+
+def constraint_centre(tables, item, kind, edge, g, d, l):
+    """Committed setup or hold at the point, as a smallest passing offset (ns)."""
+    table = tables.constraints.get((item.pin, item.related, item.output, f"{kind}_{item.edge}", edge))
+    if table is None:
+        return DEFAULT_SETUP if kind == "setup" else DEFAULT_HOLD
+    value = table[g][d][l]
+    return value - HOLD_MARGIN if kind == "hold" else value
+
+
+def width_centre(tables, item, kind, g, l):
+    table = tables.widths.get((item.pin, item.output, kind))
+    return DEFAULT_WIDTH if table is None else table[g][l]
+
+
+def load_centre(tables, rule, drive):
+    """Committed load of the output, within the range that the rule searches (pF)."""
+    value = tables.loads.get(rule.output)
+    value = DEFAULT_LOAD_PER_UNIT * drive if value is None else value
+    return min(max(value, grid.LEAST_LOAD + grid.RULE_RESOLUTION), grid.rule_most(drive))
+
+
+# -----------------------------------------------------------------------------
+# Segments (ns, levels as shares of supply)
+# -----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Pins:
+    data:   str
+    gate:   str
+    output: str
+
+
+@dataclass(frozen=True)
+class Segment:
+    """One test of the instance: preset levels from start, edges from first, observed until end."""
+    name:   str
+    start:  float
+    first:  float
+    end:    float
+    preset: dict
+    pairs:  dict
+    marks:  dict
+    old:    int
+
+
+def settle(load, drive):
+    """Time for Q to settle at its rail after a step of D at this load (ns)."""
+    return SETTLE_BASE + SETTLE_SLOPE * load / drive
+
+
+def ramp(middle, span, old, new):
+    """Straight ramp from old to new with its 50% crossing at middle, span from 0% to 100%."""
+    return ((middle - span / 2, old), (middle + span / 2, new))
+
+
+def pulse(first, width, span, base):
+    """Pulse away from base with 50% crossings at first and first + width.
+
+    A pulse no longer than its ramp turns back before the far rail, as a straight-ramp driver sends it.
+    """
+    top = 1 - base
+    if width > span + TIME_TOLERANCE:
+        return ramp(first, span, base, top) + ramp(first + width, span, top, base)
+    peak = base + (top - base) * min(0.5 + width / (2 * span), 1.0)
+    return ((first - span / 2, base), (first + width / 2, peak), (first + width + span / 2, base))
+
+
+def edge_segment(pins, name, start, wait, edge, offset, data_span, gate_span, hold):
+    """D edge against the falling GATE edge: setup (offset = GATE - D) or hold (offset = D - GATE)."""
+    old = 0 if edge == "rise" else 1
+    first = start + wait
+    gate_shift = offset if not hold else -offset
+    lead = min(-data_span / 2, gate_shift - gate_span / 2)
+    data = first - lead
+    gate = data + gate_shift
+    end = max(data + data_span / 2, gate + gate_span / 2) + wait
+    return Segment(name, start, first, end, {pins.data: old, pins.gate: 1},
+                   {pins.data: ramp(data, data_span, old, 1 - old), pins.gate: ramp(gate, gate_span, 1, 0)},
+                   {"data": data, "gate": gate}, old)
+
+
+def long_segment(pins, name, start, wait, edge, data_span):
+    """D edge with GATE held high: the long-offset D-to-Q delay."""
+    old = 0 if edge == "rise" else 1
+    first = start + wait
+    data = first + data_span / 2
+    return Segment(name, start, first, data + data_span / 2 + wait, {pins.data: old, pins.gate: 1},
+                   {pins.data: ramp(data, data_span, old, 1 - old)}, {"data": data}, old)
+
+
+def high_segment(pins, name, start, wait, stored, width, data_span, gate_span):
+    """Q holds the other value, D holds stored, then a high GATE pulse of the width."""
+    first = start + wait
+    closed = first + grid.SIDE_EDGE
+    data = closed + HOLD_GAP + data_span / 2
+    rise = data + data_span / 2 + LEAD + gate_span / 2
+    end = rise + width + gate_span / 2 + wait
+    gate_pairs = ((first, 1), (closed, 0)) + pulse(rise, width, gate_span, 0)
+    return Segment(name, start, first, end, {pins.data: 1 - stored, pins.gate: 1},
+                   {pins.data: ramp(data, data_span, 1 - stored, stored), pins.gate: gate_pairs},
+                   {"data": data, "rise": rise, "fall": rise + width, "pulse": rise - gate_span / 2}, 1 - stored)
+
+
+def low_segment(pins, name, start, wait, stored, width, data_span, gate_span):
+    """GATE falls with D = Q = other value, D moves to stored in the middle, GATE rises after the width."""
+    first = start + wait
+    fall = first + max(gate_span / 2, data_span / 2 - width / 2)
+    data = fall + width / 2
+    end = max(fall + width + gate_span / 2, data + data_span / 2) + wait
+    return Segment(name, start, first, end, {pins.data: 1 - stored, pins.gate: 1},
+                   {pins.data: ramp(data, data_span, 1 - stored, stored), pins.gate: pulse(fall, width, gate_span, 1)},
+                   {"data": data, "fall": fall, "rise": fall + width}, 1 - stored)
+
+
+def long_low_segment(pins, name, start, wait, stored, data_span, gate_span):
+    """A low pulse long enough that D moves well after the latch has closed: the GATE-to-Q delay."""
+    width = gate_span + data_span + 2 * wait
+    return low_segment(pins, name, start, wait, stored, width, data_span, gate_span)
+
+
+def waveforms(segments, pins):
+    """PWL pairs of D and GATE over the segments of one transient."""
+    found = {}
+    for pin in (pins.data, pins.gate):
+        pairs = [(0.0, segments[0].preset[pin])]
+        for segment in segments:
+            level = pairs[-1][1]
+            if segment.preset[pin] != level:
+                pairs += [(segment.start, level), (segment.start + grid.SIDE_EDGE, segment.preset[pin])]
+            pairs += list(segment.pairs.get(pin, ()))
+        for before, after in zip(pairs, pairs[1:]):
+            if not after[0] > before[0]:
+                raise CharacterizationError(f"{pin} waveform goes back in time at {after[0]:g} ns")
+        found[pin] = pairs
+    return found
+
+
+# -----------------------------------------------------------------------------
+# Points and sessions
+# -----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Job:
+    """Searches of one table point, run in lock step, one transient a step."""
+    family:    str
+    item:      object
+    point:     str
+    indices:   tuple
+    gate_slew: float
+    data_slew: float
+    load:      float
+    centres:   tuple
+
+
+@dataclass(frozen=True)
+class ConstraintSession:
+    """Deck and points of one constraint group; run() searches them in one ngspice process."""
+    cell:    str
+    corner:  str
+    group:   str
+    deck:    str
+    supply:  float
+    drive:   int
+    pins:    Pins
+    jobs:    tuple
+    ngspice: str = "ngspice"
+
+    @property
+    def name(self):
+        return f"{self.cell} {self.corner} {self.group}"
+
+    def run(self, folder):
+        return run_session(self, Path(folder))
+
+
+def node(port):
+    if port in SUPPLY_PORTS:
+        return "vdd"
+    if port in GROUND_PORTS:
+        return "0"
+    return port.lower()
+
+
+def source(pin):
+    return f"v{pin.lower()}"
+
+
+def load_name(output):
+    return f"c{output.lower()}"
+
+
+def deck(cell, corner, netlist, group, pins):
+    ports = netlist_ports(cell, netlist)
+    rule = "* " + "=" * 77
+    return "\n".join([
+        f"* {cell.name} {group} constraint session at {corner.name}",
+        rule,
+        f"* deck.sp    setup, hold, widths and load rule of {cell.name}",
+        rule,
+        ngspice.model_line(corner.process),
+        f".temp {corner.temperature:g}",
+        f".include {Path(netlist).resolve()}",
+        "",
+        f"vpower vdd 0 {corner.supply:g}",
+        f"{source(pins.data)} {pins.data.lower()} 0 pwl(0 0 {seconds(1.0)} 0)",
+        f"{source(pins.gate)} {pins.gate.lower()} 0 pwl(0 {corner.supply:g} {seconds(1.0)} {corner.supply:g})",
+        f"{load_name(pins.output)} {pins.output.lower()} 0 {grid.LEAST_LOAD:g}p",
+        f"x{cell.name} {' '.join(node(port) for port in ports)} {cell.name}",
+        ".end",
+        ""])
+
+
+def latch_pins(cell, gate, output):
+    """Data, enable and output pins of a latch that is transparent while its enable is high."""
+    latch = cell.latch
+    if latch is None or latch.enable != gate or latch.data_in not in cell.inputs:
+        raise CharacterizationError(f"{cell.name}: constraints need a latch transparent while {gate} is high")
+    if output not in cell.outputs:
+        raise CharacterizationError(f"{cell.name}: {output} is not an output")
+    return Pins(latch.data_in, gate, output)
+
+
+def check_corner(cell, corner, tables):
+    if tables.corner != corner.name:
+        raise CharacterizationError(f"{cell.name}: committed tables of {tables.corner} given for {corner.name}")
+
+
+def constraint_jobs(item, g, points, tables):
+    slews = grid.CONSTRAINT_SLEWS
+    jobs = []
+    for d in range(len(slews)):
+        for l, load in enumerate(points):
+            centres = tuple((f"{kind}_{edge}", constraint_centre(tables, item, kind, edge, g, d, l))
+                            for kind in ("setup", "hold") for edge in EDGES)
+            jobs.append(Job("constraint", item, f"g{g}.d{d}.l{l}", (g, d, l), slews[g], slews[d], load, centres))
+    return tuple(jobs)
+
+
+def width_jobs(item, points, tables):
+    slews = grid.CONSTRAINT_SLEWS
+    jobs = []
+    for g in range(len(slews)):
+        for l, load in enumerate(points):
+            centres = tuple((f"{kind}_{stored}", width_centre(tables, item, kind, g, l))
+                            for kind in WIDTH_KINDS for stored in STORED)
+            jobs.append(Job("width", item, f"g{g}.l{l}", (g, l), slews[g], grid.NOMINAL_SLEW, load, centres))
+    return tuple(jobs)
+
+
+def sessions(cell, corner, netlist, loads, committed):
+    """Setup and hold sessions by GATE slew, then the width session, at the table loads (pF)."""
+    check_corner(cell, corner, committed)
+    points = grid.constraint_loads(tuple(loads))
+    found = []
+    for item in cell.constraints:
+        if item.edge != "falling":
+            raise CharacterizationError(f"{cell.name}: constraint of {item.pin} on the {item.edge} edge "
+                                        f"of {item.related}")
+        pins = latch_pins(cell, item.related, item.output)
+        if pins.data != item.pin:
+            raise CharacterizationError(f"{cell.name}: constraint of {item.pin}, which is not the latch data")
+        for g in range(len(grid.CONSTRAINT_SLEWS)):
+            group = f"{item.pin}-{item.related}.g{g}"
+            found.append(ConstraintSession(cell.name, corner.name, group, deck(cell, corner, netlist, group, pins),
+                                           corner.supply, cell.drive, pins,
+                                           constraint_jobs(item, g, points, committed)))
+    for item in cell.widths:
+        pins = latch_pins(cell, item.pin, item.output)
+        group = f"{item.pin}.width"
+        found.append(ConstraintSession(cell.name, corner.name, group, deck(cell, corner, netlist, group, pins),
+                                       corner.supply, cell.drive, pins, width_jobs(item, points, committed)))
+    return found
+
+
+def rule_group(cell):
+    return f"{cell.load_rule.output}.load_rule"
+
+
+def rule_session(cell, corner, netlist, committed):
+    """Largest load on the output at which the rule's high width stores both values, at the typical corner."""
+    rule = cell.load_rule
+    if rule is None:
+        raise CharacterizationError(f"{cell.name} has no load rule")
+    if corner.name != TYPICAL:
+        raise CharacterizationError(f"{cell.name}: the load rule is found at {TYPICAL}, not {corner.name}")
+    check_corner(cell, corner, committed)
+    pins = latch_pins(cell, rule.pin, rule.output)
+    group = rule_group(cell)
+    centre = load_centre(committed, rule, cell.drive)
+    job = Job("rule", rule, RULE_SEARCH, (), grid.NOMINAL_SLEW, grid.NOMINAL_SLEW, None, ((RULE_SEARCH, centre),))
+    return ConstraintSession(cell.name, corner.name, group, deck(cell, corner, netlist, group, pins),
+                             corner.supply, cell.drive, pins, (job,))
+
+
+# -----------------------------------------------------------------------------
+# Searches
+# -----------------------------------------------------------------------------
+
+def searches(session, job):
+    """Searches of one point, each bracketed from its committed value."""
+    found = []
+    for name, centre in job.centres:
+        if job.family == "rule":
+            found.append(search.Search(name, centre, False, grid.RULE_RESOLUTION, HALF_STEPS * grid.RULE_RESOLUTION,
+                                       least=grid.LEAST_LOAD + grid.RULE_RESOLUTION,
+                                       most=grid.rule_most(session.drive), bounded=True))
+        elif job.family == "width":
+            found.append(search.Search(name, centre, True, grid.RESOLUTION, HALF_STEPS * grid.RESOLUTION,
+                                       least=LEAST_WIDTH))
+        else:
+            found.append(search.Search(name, centre, True, grid.RESOLUTION, HALF_STEPS * grid.RESOLUTION))
+    return found
+
+
+def layout(session, job, values, long_edges=()):
+    """Segments of one transient: long-offset edges first, then one segment per search value."""
+    pins = session.pins
+    load = values[RULE_SEARCH] if job.family == "rule" else job.load
+    wait = settle(load, session.drive)
+    data_span = grid.ramp_time(job.data_slew)
+    gate_span = grid.ramp_time(job.gate_slew)
+    segments, start = [], 0.0
+
+    def add(segment):
+        nonlocal start
+        segments.append(segment)
+        start = segment.end
+
+    for reference in long_edges:
+        kind, _, tail = reference.partition("_")
+        if kind == "long":
+            add(long_segment(pins, reference, start, wait, tail, data_span))
+        else:
+            add(long_low_segment(pins, reference, start, wait, int(tail), data_span, gate_span))
+    for name, _ in job.centres:
+        if name not in values:
+            continue
+        kind, _, tail = name.partition("_")
+        if kind in ("setup", "hold"):
+            add(edge_segment(pins, name, start, wait, tail, values[name], data_span, gate_span, kind == "hold"))
+        elif kind == "high":
+            add(high_segment(pins, name, start, wait, int(tail), values[name], data_span, gate_span))
+        elif kind == "low":
+            add(low_segment(pins, name, start, wait, int(tail), values[name], data_span, gate_span))
+        else:
+            for stored in STORED:
+                add(high_segment(pins, f"high_{stored}", start, wait, stored, job.item.width,
+                                 data_span, gate_span))
+    return segments, load
+
+
+def quantities(segment):
+    """Printed quantities of a segment, each with its measure lines (V, s)."""
+    kind = segment.name.partition("_")[0]
+    if kind in ("setup", "long", "low", "longlow"):
+        return ("start", "delay", "end")
+    if kind == "hold":
+        return ("start", "excursion", "end")
+    return ("start", "before", "end")
+
+
+def measure_lines(session, job, segment):
+    supply = session.supply
+    output = f"v({session.pins.output.lower()})"
+    vector = segment.name
+    old = segment.old
+    lines = []
+
+    def echo(quantity):
+        lines.append(f"echo {ngspice.TAG} {session.cell} {segment.name}.{quantity} {job.point} ok "
+                     f"$&{vector}_{quantity}")
+
+    for quantity in quantities(segment):
+        name = f"{vector}_{quantity}"
+        if quantity == "start":
+            lines.append(f"meas tran {name} find {output} at={seconds(segment.first)}")
+        elif quantity == "end":
+            lines.append(f"meas tran {name} find {output} at={seconds(segment.end)}")
+        elif quantity == "before":
+            lines.append(f"meas tran {name} find {output} at={seconds(segment.marks['pulse'])}")
+        elif quantity == "delay":
+            # Q is pushed past 50% at the end of the segment, so a missing crossing reads as the segment end.
+            # A low pulse times Q from GATE rising, the others from D.
+            sign, direction = ("+", "rise") if old == 0 else ("-", "fall")
+            origin = segment.marks["rise" if "low" in segment.name.partition("_")[0] else "data"]
+            lines += [f"let {vector}_pushed = {output} {sign} {supply:g} * (time ge {seconds(segment.end)})",
+                      f"meas tran {vector}_cross when {vector}_pushed={grid.DELAY_THRESHOLD * supply:g} "
+                      f"{direction}=1 td={seconds(segment.first)}",
+                      f"let {name} = {vector}_cross - {seconds(origin)}"]
+        else:
+            extreme = "max" if old == 0 else "min"
+            begin, until = ((segment.marks["gate"], segment.end) if segment.name.startswith("hold")
+                            else (segment.first, segment.marks["rise"]))
+            lines.append(f"meas tran {name} {extreme} {output} from={seconds(begin)} to={seconds(until)}")
+        echo(quantity)
+    return lines
+
+
+def step_lines(session, job, segments, load):
+    """Commands of one step: waveforms, load, transient, measures, then the plots are freed."""
+    lines = []
+    for pin, pairs in waveforms(segments, session.pins).items():
+        numbers = " ".join(f"{seconds(moment)} {level * session.supply:.9g}" for moment, level in pairs)
+        lines.append(f"alter @{source(pin)}[pwl] = [ {numbers} ]")
+    lines.append(f"alter {load_name(session.pins.output)} = {load:.7g}p")
+    stop = segments[-1].end + grid.STEP
+    lines.append(f"tran {seconds(grid.STEP)} {seconds(stop)} 0 {seconds(grid.STEP)}")
+    for segment in segments:
+        lines += measure_lines(session, job, segment)
+    lines.append("destroy all")
+    return lines
+
+
+def points_and_intervals(session, job, segments):
+    supply = session.supply
+    levels = (-LEVEL_MARGIN * supply, (1 + LEVEL_MARGIN) * supply)
+    points, intervals = [], {}
+    for segment in segments:
+        rail = segment.old * supply
+        for quantity in quantities(segment):
+            arc = f"{segment.name}.{quantity}"
+            points.append((arc, job.point))
+            if quantity in ("start", "before"):
+                intervals[arc] = (rail - START_SHARE * supply, rail + START_SHARE * supply)
+            elif quantity == "delay":
+                intervals[arc] = (-TIME_BOUND, TIME_BOUND)
+            else:
+                intervals[arc] = levels
+    return tuple(points), intervals
+
+
+def long_delays(session, job, segments, printed):
+    """Delays of the reference segments (ns), which must cross and settle: D-to-Q of each D edge
+    with GATE high, by edge, and GATE-to-Q after a long low pulse, by stored value."""
+    found = {}
+    for segment in segments:
+        kind, _, tail = segment.name.partition("_")
+        if kind not in ("long", "longlow"):
+            continue
+        delay = printed[(f"{segment.name}.delay", job.point)] * SECOND_TO_NS
+        end = printed[(f"{segment.name}.end", job.point)]
+        origin = segment.marks["data" if kind == "long" else "rise"]
+        window = segment.end - origin
+        if not 0 < delay < window - grid.STEP or not near_rail(end, 1 - segment.old, session.supply):
+            what = f"the {tail} of D with GATE high" if kind == "long" else f"GATE rising after a long low pulse storing {tail}"
+            raise CharacterizationError(f"Q did not follow {what} "
+                                        f"(delay {delay:g} ns of a {window:g} ns window, Q ends at {end:g} V)")
+        found[tail] = delay
+    return found
+
+
+def outcomes(session, job, segments, printed, delays):
+    """Pass or fail of each search value of one step."""
+    supply = session.supply
+
+    def value(segment, quantity):
+        return printed[(f"{segment.name}.{quantity}", job.point)]
+
+    passed, ends = {}, {}
+    for segment in segments:
+        kind, _, tail = segment.name.partition("_")
+        end = value(segment, "end")
+        if kind == "setup":
+            window = segment.end - segment.marks["data"]
+            if not window > SETUP_FACTOR * delays[tail] + 2 * grid.STEP:
+                raise CharacterizationError(f"setup window {window:g} ns is too short for the long-offset "
+                                            f"delay {delays[tail]:g} ns")
+            passed[segment.name] = setup_passes(value(segment, "delay") * SECOND_TO_NS, delays[tail], window,
+                                                end, 1 - segment.old, supply)
+        elif kind == "hold":
+            passed[segment.name] = hold_passes(value(segment, "excursion"), end, segment.old, supply)
+        elif kind == "low":
+            passed[segment.name] = low_passes(value(segment, "delay") * SECOND_TO_NS, delays[tail], end,
+                                              int(tail), supply)
+        elif kind == "high":
+            passed[segment.name] = high_passes(end, int(tail), supply)
+            ends[int(tail)] = end
+    if job.family == "rule":
+        return {RULE_SEARCH: rule_passes(ends, supply)}
+    return passed
+
+
+def entries(session, job, found):
+    """Fragment entries of one point from its finished searches."""
+    item = job.item
+    result = []
+    for current in found:
+        kind, _, tail = current.name.partition("_")
+        if job.family == "constraint":
+            g, d, l = job.indices
+            value = hold_value(current.result) if kind == "hold" else current.result
+            result.append({"kind": f"{kind}_{item.edge}", "pin": item.pin, "related": item.related,
+                           "output": item.output, "edge": tail, "g": g, "d": d, "l": l,
+                           "value": round(value, 6), "steps": current.steps})
+        elif job.family == "width":
+            g, l = job.indices
+            result.append({"kind": kind, "pin": item.pin, "output": item.output, "stored": int(tail),
+                           "g": g, "l": l, "value": round(current.result, 6), "steps": current.steps})
+        else:
+            result.append({"output": item.output, "pin": item.pin, "width": item.width, "corner": session.corner,
+                           "limit": round(current.result, grid.LOAD_DIGITS), "most": grid.rule_most(session.drive),
+                           "steps": current.steps})
+    return result
+
+
+def search_point(session, job, simulate):
+    """Drive the searches of one point; simulate(commands, points, intervals) runs one step."""
+    found = searches(session, job)
+    delays = {}
+
+    def step(values):
+        wanted = ()
+        if not delays and job.family == "constraint":
+            wanted = tuple(f"long_{edge}" for edge in EDGES)
+        elif not delays and job.family == "width":
+            wanted = tuple(f"longlow_{stored}" for stored in STORED)
+        segments, load = layout(session, job, values, wanted)
+        points, intervals = points_and_intervals(session, job, segments)
+        printed = simulate(step_lines(session, job, segments, load), points, intervals)
+        delays.update(long_delays(session, job, segments, printed))
+        return outcomes(session, job, segments, printed, delays)
+
+    search.drive(found, step)
+    return found
+
+
+def run_session(session, folder):
+    """Fragment of one constraint group; every step runs in one ngspice process in folder."""
+    fragment, records = {}, []
+    count = 0
+    with ngspice.Interactive(session.deck, folder, session.cell, ngspice=session.ngspice,
+                             steps=STEPS_PER_POINT * len(session.jobs)) as simulator:
+
+        def simulate(commands, points, intervals):
+            nonlocal count
+            count += 1
+            return simulator.step(commands, points, intervals)
+
+        for job in session.jobs:
+            try:
+                found = search_point(session, job, simulate)
+            except (ngspice.SimulationError, CharacterizationError) as error:
+                raise CharacterizationError(f"{session.name} step {count} at {job.point}: {error}") from error
+            fragment.setdefault(FRAGMENT_KEYS[job.family], []).extend(entries(session, job, found))
+            records += [{"point": job.point, "search": current.name, "result": current.result,
+                         "steps": current.steps, "history": [list(entry) for entry in current.history]}
+                        for current in found]
+    (folder / "searches.json").write_text(json.dumps(records, indent=1) + "\n")
+    if "load_rule" in fragment:
+        if len(fragment) != 1 or len(fragment["load_rule"]) != 1:
+            raise CharacterizationError(f"{session.name}: a load rule session holds other points")
+        return {"load_rule": fragment["load_rule"][0]}
+    return fragment

@@ -11,7 +11,7 @@ The cells drawn so far are listed in the table below. The library cell list is [
 | Cell | Function | Sites | Views |
 |---|---|---|---|
 | si_clkbuf_4 | Clock buffer, two inverter stages, drive 4 | 7 | schematic, layout, CDL, LEF, Liberty, Verilog |
-| si_dlxtp_1 | Positive transmission-gate latch with a local GATE buffer | 12 | schematic, layout, CDL, LEF, Liberty and Verilog without constraints |
+| si_dlxtp_1 | Positive transmission-gate latch with a local GATE buffer | 12 | schematic, layout, CDL, LEF, Liberty, Verilog |
 
 ## 2. Commands
 
@@ -24,6 +24,8 @@ Run the project's tests and then the sign-off:
     make check
 
 On a fresh machine these two commands do all the set-up. `make` first installs the Python package and its dependencies with pip (`make install`), then extracts each cell with `signoff extract`, characterises the extracted netlists in ngspice and writes the Liberty and Verilog views. `make check` runs the tests and then `signoff run signoff/sidelatch.toml`.
+
+The characteriser starts each setup, hold and width search from the value in the committed Liberty of lib/ and widens the bracket where the value is not inside it, so a rebuild from an unchanged netlist gives the committed tables again.
 
 `make update` copies the views built under build/ over the committed ones. `make study-clock-buffer` runs the clock buffer effort study and rewrites doc/studies/clock_buffer_effort.rst, and `make study-pulse-width` runs the pulse-width study of si_dlxtp_1 and rewrites doc/studies/pulse_width.rst.
 
@@ -54,7 +56,13 @@ The project needs these tools on PATH, with the SKY130 kit in $PDK_ROOT (sky130A
 
 `make check` ends with `signoff run signoff/sidelatch.toml`. Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failed item is listed in signoff/pending with its reason, and the library is not signed off. The specification limits stand in signoff/sidelatch.limits.toml, a locked copy that is never edited here.
 
-## 5. Layout
+## 5. Timing Views
+
+The Liberty of each corner holds delay, slew and energy tables at 7 input slews by 7 loads, pin capacitance and leakage. Delay and slew run from input 50% to output 50%, and from 20% to 80% of the supply, as in the hs Liberty.
+
+si_dlxtp_1 also carries setup_falling and hold_falling of D against the falling edge of GATE, and a min_pulse_width group of GATE, each at 3 GATE slews, 3 D slews (widths: GATE slews only) and 3 loads on Q (related_output_pin Q), so that static timing applies them at the load of the net. Setup is the D-to-GATE offset at which the D-to-Q delay has grown 5% over its long-offset value; hold is the earliest D change after GATE falls that leaves the stored value and Q unmoved past 50%, plus 2 ps. A high GATE pulse counts when it stores both values; a low pulse counts when D, moving in its middle, reaches Q no sooner than 2 ps before the GATE-to-Q delay of a long low pulse. The largest table load of Q and its max_capacitance are the largest load at which a 250 ps GATE high pulse stores both values at tt_025C_1v80, at most 150 fF per unit of drive. The Verilog models take their delays and timing checks from the typical Liberty at 100 ps and 5 fF per unit of drive; a negative hold is written with $setuphold.
+
+## 6. Layout
 
 | Path | Content |
 |---|---|
@@ -68,4 +76,5 @@ The project needs these tools on PATH, with the SKY130 kit in $PDK_ROOT (sky130A
 | template/hs_row.toml | hs row template written by `python3 -m sidelatch.template` |
 | sidelatch/ | Python package: generators, corner table, ngspice runner, characteriser and studies |
 | doc/, doc/studies/ | review table, and the reports that the studies write |
+| tests/faults/ | planted faults that signoff applies to a copy of the project (`[[fault]]` in signoff/sidelatch.toml) |
 | tests/ | pytest tests, with the inputs written here in tests/cases/ and extracts of the kit in tests/fixtures/ |
