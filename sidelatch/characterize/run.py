@@ -492,10 +492,8 @@ def merge(cell, corner, netlist, outcomes, rule=None):
 
     transition = {pin: slews[-1] for pin in (*cell.inputs, *cell.outputs)}
     capacitance_limit = {pin: max_capacitance(arcs, loads, transition[pin], pin) for pin in cell.outputs}
+    # The table loads of a load-rule output end at the rule's limit, which caps max_capacitance.
     rule = rule_result(cell, rule)
-    if rule is not None:
-        output = rule["output"]
-        capacitance_limit[output] = min(capacitance_limit[output], rule["limit"])
 
     timing = {}
     if rule is not None:
