@@ -212,8 +212,10 @@ section until their own descriptions exist.
        both values, and writes them as a min_pulse_width group against the
        load and as $width checks (section 2.2). signoff's arcs check
        simulates the high width at its first entry; the low width is
-       compared with a second simulation in
-       tests/test_constraint_checks.py. The CLK widths of the flip-flops
+       compared with a second simulation by
+       test_low_width_by_bisection_against_liberty in
+       tests/test_constraint_checks.py, and the load rule by
+       test_load_rule_at_max_capacitance. The CLK widths of the flip-flops
        wait for si_edff_1, whose pending row names them.
    * - 3
      - ERR of si_edff cannot meet the 10% balance row with its delays as
@@ -336,10 +338,13 @@ that keep them open.
        (related_output_pin Q, related_out_total_output_net_capacitance, the
        smallest, a middle and the largest table load), so that OpenSTA
        applies each by the load of the net.
-     - tests/test_constraint_checks.py places data at the characterised
-       setup and hold of the smallest and of the largest load, each at its
-       own load, and reads the setup and hold tables at both loads, which
-       must differ by more than the 1 ps search step. signoff's arcs check
+     - In tests/test_constraint_checks.py,
+       test_data_at_characterised_setup_and_hold places data at the
+       characterised setup and hold of the smallest and of the largest
+       load, each at its own load, and
+       test_constraint_tables_change_with_load reads the setup and hold
+       tables at both loads, which must differ by more than the 1 ps search
+       step at every slew pair and both corners. signoff's arcs check
        simulates each setup and hold entry that it draws at its own load.
        tests/test_liberty.py runs OpenSTA at two loads.
      - si_dlxtp_1 carries the tables at tt_025C_1v80 and ss_100C_1v60 and
