@@ -13,7 +13,7 @@ import pytest
 
 from sidelatch import corners, ngspice
 from sidelatch.characterize import __main__ as command
-from sidelatch.characterize import cells, grid, leakage, run
+from sidelatch.characterize import cells, constraint, grid, leakage, run
 from sidelatch.characterize.session import CharacterizationError, Session
 
 ROOT     = Path(__file__).parent.parent
@@ -123,7 +123,8 @@ class StandInSearch:
 
 class StandInConstraint:
     """Constraint searches that give fixed fragments at once."""
-    fragments = {}
+    fragments   = {}
+    group_names = staticmethod(constraint.group_names)
 
     @staticmethod
     def committed(cell, corner):

@@ -488,16 +488,30 @@ def sessions(cell, corner, netlist, loads, committed):
         if pins.data != item.pin:
             raise CharacterizationError(f"{cell.name}: constraint of {item.pin}, which is not the latch data")
         for g in range(len(grid.CONSTRAINT_SLEWS)):
-            group = f"{item.pin}-{item.related}.g{g}"
+            group = constraint_group(item, g)
             found.append(ConstraintSession(cell.name, corner.name, group, deck(cell, corner, netlist, group, pins),
                                            corner.supply, cell.drive, pins,
                                            constraint_jobs(item, g, points, committed)))
     for item in cell.widths:
         pins = latch_pins(cell, item.pin, item.output)
-        group = f"{item.pin}.width"
+        group = width_group(item)
         found.append(ConstraintSession(cell.name, corner.name, group, deck(cell, corner, netlist, group, pins),
                                        corner.supply, cell.drive, pins, width_jobs(item, points, committed)))
     return found
+
+
+def constraint_group(item, g):
+    return f"{item.pin}-{item.related}.g{g}"
+
+
+def width_group(item):
+    return f"{item.pin}.width"
+
+
+def group_names(cell):
+    """Names of the constraint sessions of a cell, in the order of sessions()."""
+    names = [constraint_group(item, g) for item in cell.constraints for g in range(len(grid.CONSTRAINT_SLEWS))]
+    return names + [width_group(item) for item in cell.widths]
 
 
 def rule_group(cell):

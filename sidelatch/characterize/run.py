@@ -89,10 +89,8 @@ def netlist_of(cell, netlists):
 
 
 def constraint_groups(cell):
-    """Names of the constraint sessions of a cell: setup and hold by related slew, then widths."""
-    names = [f"{item.pin}-{item.related}.g{index}" for item in cell.constraints
-             for index in range(len(grid.CONSTRAINT_SLEWS))]
-    return names + [f"{item.pin}.width" for item in cell.widths]
+    """Names of the constraint sessions of a cell, known before their loads."""
+    return constraint.group_names(cell)
 
 
 def group_names(cell):
@@ -629,8 +627,8 @@ class Runner:
             self.errors.append(failure(job, failed) if isinstance(failed, FAILURES) else failed)
             return
         if job.rule:
-            if not self.errors:
-                self.ruled(outcome)
+            # After a failure the stop flag keeps the planned sessions from running.
+            self.ruled(outcome)
             return
 
         # merge once every group of the cell and corner has ended
