@@ -26,7 +26,7 @@ STAMP   := $(BUILD)/installed
 LAYOUT_SOURCES       := $(wildcard sidelatch/layout/*.py) template/hs_row.toml
 CHARACTERIZE_SOURCES := $(filter-out %/liberty.py %/verilog.py,$(wildcard sidelatch/characterize/*.py)) sidelatch/ngspice.py sidelatch/corners.py
 
-.PHONY: all install views drawn extracted timing check test signoff update study-clock-buffer study-pulse-width clean
+.PHONY: all install views drawn extracted timing check test signoff update study-clock-buffer study-pulse-width study-constraint-interpolation clean
 
 # -----------------------------------------------------------------------------
 # Library views under build/
@@ -136,6 +136,9 @@ study-clock-buffer:
 
 study-pulse-width:
 	$(PYTHON) -m sidelatch.studies.pulse_width -o doc/studies/pulse_width.rst
+
+study-constraint-interpolation:
+	$(PYTHON) -m sidelatch.studies.constraint_interpolation -o doc/studies/constraint_interpolation.rst
 
 clean:
 	rm -rf $(BUILD)

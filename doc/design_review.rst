@@ -335,9 +335,9 @@ that keep them open.
        violation.
      - Silent wrong capture.
      - Setup, hold and GATE width tables carry the load on Q as an axis
-       (related_output_pin Q, related_out_total_output_net_capacitance, the
-       smallest, a middle and the largest table load), so that OpenSTA
-       applies each by the load of the net.
+       (related_output_pin Q, related_out_total_output_net_capacitance, from
+       the smallest to the largest table load, with the points of R23), so
+       that OpenSTA applies each by the load of the net.
      - In tests/test_constraint_checks.py,
        test_data_at_characterised_setup_and_hold places data at the
        characterised setup and hold of the smallest and of the largest
@@ -439,3 +439,67 @@ that keep them open.
      - Belongs to the block. Pending as release:block:proof_adder_routed,
        release:bench:late_data_error and
        sidelatch:spec:on_time_data_leaves_error_clear.
+
+4. Findings on Constraint Accuracy
+----------------------------------
+
+Design Review of the Architecture, section 6, gives findings R22 to R24 on the
+setup, hold and width tables of si_dlxtp_1: a separate bench found the tables
+exact at their grid points but optimistic between them, and a hold criterion
+that let Q glitch to 41% of supply. All three concern si_dlxtp_1 and are covered
+now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 22 22 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - R22
+     - At tt, GATE and D slews of 100 ps and 20 fF, a D rise 6 ps after the
+       written hold pulls Q to 41% of supply before the old value returns,
+       because the hold only kept Q on its side of 50%.
+     - Glitches that static timing accepts reach the next stage.
+     - Hold is the smallest offset at which the stored value is kept and Q
+       stays within 10% of supply of its rail at every time, plus 2 ps
+       (hold_passes in sidelatch/characterize/constraint.py, which watches
+       Q from before D or GATE moves to the end of the segment).
+     - In tests/test_constraint_checks.py,
+       test_q_within_a_tenth_of_supply_at_the_interpolated_hold drives D at
+       the hold that OpenSTA reads at that point (checked by
+       test_opensta_reads_the_interpolated_tables_off_the_grid), and
+       test_data_at_characterised_setup_and_hold does the same at grid
+       points of both loads. signoff's arcs check runs its hold trials.
+     - Covered. si_dlxtp_1 passes signoff's arcs check at both corners.
+   * - R23
+     - Three points per axis matched simulation at the grid points but were
+       up to 39 ps optimistic between them (hold at a 0.8 ns GATE slew),
+       and a study of cell centres alone hides errors of opposite sense
+       along two axes.
+     - Silent timing failure between grid points.
+     - Setup, hold and width tables each have their own axes, with points
+       where their curves bend (README section 5): setup on 3 GATE slews,
+       9 D slews and 4 loads, hold on 11 GATE slews, 3 D slews and 2 loads,
+       widths on 5 GATE slews and 2 loads. No grid value is moved. The
+       characteriser confirms each committed limit in two transients and
+       searches only where that fails.
+     - The midpoint study (make study-constraint-interpolation,
+       doc/studies/constraint_interpolation.rst) simulates every edge
+       midpoint and cell centre at both corners, and
+       test_setup_and_hold_off_the_grid_against_interpolated_liberty runs
+       its own bisection at GATE and D slews of 100 ps and 20 fF.
+     - Covered. Misses of the study stand in signoff/pending.
+   * - R24
+     - An interpolation allowance larger than the 2 ps hold margin lets Q
+       pass 10% of supply between points (10.4% at tt, 100 ps slews and
+       20 fF, 3 ps before the limit).
+     - Broken bound between points.
+     - Hold may be optimistic by at most its 2 ps margin, with no share of
+       its value; setup and widths by 3 ps or 3%, the larger.
+     - The midpoint study judges each hold against 2 ps, and the off-grid
+       test in tests/test_constraint_checks.py does the same.
+     - Covered, with the misses of R23.

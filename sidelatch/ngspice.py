@@ -36,10 +36,15 @@ INCLUDE_LINE   = re.compile(r"^\s*\.(lib|include|inc)\s+(\S+)", re.IGNORECASE)
 CONTROL_LINE   = re.compile(r"^\s*\.control\b", re.IGNORECASE | re.MULTILINE)
 PROMPT         = re.compile(r"^\s*ngspice \d+ -> ")
 ABORT_LINE     = re.compile(r"no such command|timestep too small|\baborted\b", re.IGNORECASE)
+TIMESTEP_LINE  = re.compile(r"timestep too small", re.IGNORECASE)
 
 
 class SimulationError(RuntimeError):
     pass
+
+
+class TimestepError(SimulationError):
+    """A transient that ngspice stopped with a timestep too small."""
 
 
 # -----------------------------------------------------------------------------
@@ -160,6 +165,10 @@ class Interactive:
         lines = self._exchange(commands, self.count)
 
         try:
+            # A transient stopped short fails its measures after it, so it is named first.
+            for line in lines:
+                if TIMESTEP_LINE.search(line):
+                    raise TimestepError(f"ngspice stopped the transient: {line.strip()}")
             for line in lines:
                 if FAILED_MEASURE.search(line):
                     raise SimulationError(f"measure failed: {line.strip()}")
@@ -169,7 +178,7 @@ class Interactive:
             tagged = "\n".join(line for line in lines if TAG in line)
             return parse(tagged, "", self.study, points, interval)
         except SimulationError as error:
-            raise SimulationError(f"{where}: {error}") from None
+            raise type(error)(f"{where}: {error}") from None
 
     def close(self):
         """Quit ngspice, write output.txt and kill the process if it is still there."""

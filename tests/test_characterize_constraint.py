@@ -3,6 +3,7 @@
 # =============================================================================
 
 import json
+import math
 import re
 import shutil
 from dataclasses import replace
@@ -10,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from sidelatch import corners
+from sidelatch import corners, ngspice
 from sidelatch.characterize import cells, constraint, grid, run
 from sidelatch.characterize.session import CharacterizationError
 
@@ -41,6 +42,23 @@ def sessions(corner=TYPICAL, tables=None, netlist=PORTS):
 
 def job_of(session, point):
     return next(job for job in session.jobs if job.point == point)
+
+
+def kind_of(session):
+    return session.group.partition(".")[2].rstrip("0123456789")
+
+
+def session_of(kind, point, found=None):
+    """The session of a kind (setup, hold or width) that holds a point, and the point's job;
+    a point given as a number is the job of that place among all jobs of the kind."""
+    found = sessions() if found is None else found
+    pairs = [(session, job) for session in found.values() if kind_of(session) == kind for job in session.jobs]
+    if isinstance(point, int):
+        return pairs[point]
+    for session, job in pairs:
+        if job.point == point:
+            return session, job
+    raise KeyError(f"no {kind} session holds {point}")
 
 
 LONG_EDGES = ("long_rise", "long_fall")
@@ -113,11 +131,13 @@ def test_final_level_at_its_limit_passes_and_just_past_fails(rail):
 
 
 @pytest.mark.parametrize("old", [0, 1])
-def test_q_at_half_supply_during_a_hold_fails(old):
+def test_q_a_tenth_of_supply_off_its_rail_during_a_hold_passes_and_just_past_fails(old):
+    limit = 0.9 * SUPPLY if old else 0.1 * SUPPLY
+    past = limit - 1e-6 if old else limit + 1e-6
+    assert constraint.hold_passes(limit, old * SUPPLY, old, SUPPLY)
+    assert not constraint.hold_passes(past, old * SUPPLY, old, SUPPLY)
     half = grid.DELAY_THRESHOLD * SUPPLY
-    inner = half - 1e-6 if old == 0 else half + 1e-6
-    assert constraint.hold_passes(inner, old * SUPPLY, old, SUPPLY)
-    assert not constraint.hold_passes(half, old * SUPPLY, old, SUPPLY)
+    assert not constraint.hold_passes(half - 1e-6 if old == 0 else half + 1e-6, old * SUPPLY, old, SUPPLY)
 
 
 @pytest.mark.parametrize("stored", [1, 0])
@@ -139,30 +159,14 @@ def test_hold_adds_its_margin():
     assert constraint.hold_value(-0.031) == pytest.approx(-0.029, abs=1e-12)
 
 
-@pytest.mark.parametrize("larger", [1, 0])
-def test_width_table_holds_the_larger_stored_value(larger):
-    points = []
-    for kind in ("high", "low"):
-        for stored in (1, 0):
-            for g in range(3):
-                for l in range(3):
-                    value = 0.2 + 0.01 * g + 0.001 * l + (0.05 if stored == larger else 0.0)
-                    points.append({"kind": kind, "pin": "GATE", "output": "Q", "stored": stored,
-                                   "g": g, "l": l, "value": value, "steps": 5})
-    table = run.width_tables(LATCH, points)[0]
-    for kind in ("high", "low"):
-        assert table[kind][2][1] == pytest.approx(0.271)
-        assert table[kind] == table[f"{kind}_by_value"][str(larger)]
-
-
 # -----------------------------------------------------------------------------
 # Deck and step commands
 # -----------------------------------------------------------------------------
 
 def test_deck_holds_one_instance_in_port_order():
-    deck = sessions()["D-GATE.g0"].deck
+    deck = sessions()["D-GATE.setup0"].deck
     lines = deck.splitlines()
-    assert lines[0] == "* si_dlxtp_1 D-GATE.g0 constraint session at tt_025C_1v80"
+    assert lines[0] == "* si_dlxtp_1 D-GATE.setup0 constraint session at tt_025C_1v80"
     assert lines[1] == lines[3] == "* " + "=" * 77
     assert "xsi_dlxtp_1 d gate 0 0 vdd vdd q si_dlxtp_1" in lines
     assert f".include {PORTS.resolve()}" in lines
@@ -170,15 +174,14 @@ def test_deck_holds_one_instance_in_port_order():
 
 
 @pytest.mark.parametrize("offset", [0.03, -0.04])
-@pytest.mark.parametrize("point", ["g0.d0.l0", "g2.d1.l2", "g1.d2.l1"])
-def test_setup_and_hold_edges_lie_at_the_offset(offset, point):
-    group = f"D-GATE.g{point[1]}"
-    session = sessions()[group]
-    job = job_of(session, point)
+@pytest.mark.parametrize("point", [0, -1, 13])
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+def test_setup_and_hold_edges_lie_at_the_offset(offset, point, kind):
+    session, job = session_of(kind, point)
     values = {name: offset for name, _ in job.centres}
-    segments, lines = step(session, job, values, LONG_EDGES)
-    assert [segment.name for segment in segments] == ["long_rise", "long_fall", "setup_rise", "setup_fall",
-                                                      "hold_rise", "hold_fall"]
+    long_edges = LONG_EDGES if kind == "setup" else ()
+    segments, lines = step(session, job, values, long_edges)
+    assert [segment.name for segment in segments] == [*long_edges, f"{kind}_rise", f"{kind}_fall"]
     sources = waveforms(lines)
     data = crossings(sources["d"], 0.5 * SUPPLY)
     gate = crossings(sources["gate"], 0.5 * SUPPLY)
@@ -196,11 +199,11 @@ def test_setup_and_hold_edges_lie_at_the_offset(offset, point):
         assert data_time == pytest.approx(segment.marks["data"], abs=1e-6)
 
 
-def test_measures_use_the_edges_of_their_segment():
-    session = sessions()["D-GATE.g1"]
-    job = job_of(session, "g1.d2.l2")
-    segments, lines = step(session, job, {"setup_rise": 0.2, "setup_fall": -0.1, "hold_rise": 0.05,
-                                          "hold_fall": -0.3}, LONG_EDGES)
+@pytest.mark.parametrize("kind, values", [("setup", {"setup_rise": 0.2, "setup_fall": -0.1}),
+                                           ("hold", {"hold_rise": 0.05, "hold_fall": -0.3})])
+def test_measures_use_the_edges_of_their_segment(kind, values):
+    session, job = session_of(kind, -2)
+    segments, lines = step(session, job, values, LONG_EDGES if kind == "setup" else ())
     sources = waveforms(lines)
     data = crossings(sources["d"], 0.5 * SUPPLY)
     gate = crossings(sources["gate"], 0.5 * SUPPLY)
@@ -218,27 +221,31 @@ def test_measures_use_the_edges_of_their_segment():
             delay = next(line for line in lines if line.startswith(f"let {segment.name}_delay"))
             assert float(delay.split(" - ")[1]) * 1e9 == pytest.approx(data_time, abs=1e-6)
         else:
+            # Q is watched from before D or GATE moves to the end of the segment
             (gate_time, _), = inside(gate, segment)
             excursion = next(line for line in lines if line.startswith(f"meas tran {segment.name}_excursion"))
             assert excursion.split()[3] == ("max" if segment.old == 0 else "min")
-            assert times_in(excursion, "from") + times_in(excursion, "to") == \
-                pytest.approx([gate_time, segment.end], abs=1e-6)
+            begin, until = times_in(excursion, "from") + times_in(excursion, "to")
+            assert (begin, until) == pytest.approx([segment.first, segment.end], abs=1e-6)
+            spans = [grid.ramp_time(job.data_slew), grid.ramp_time(job.gate_slew)]
+            assert begin <= min(data_time - spans[0] / 2, gate_time - spans[1] / 2) + 1e-6
         end = next(line for line in lines if line.startswith(f"meas tran {segment.name}_end"))
         assert times_in(end, "at") == pytest.approx([segment.end])
     stop = float(next(line for line in lines if line.startswith("tran ")).split()[2]) * 1e9
     assert stop > segments[-1].end
 
 
-@pytest.mark.parametrize("g, width", [(0, 0.3), (1, 0.2), (2, 0.2), (2, 0.001), (1, grid.ramp_time(0.2))])
+@pytest.mark.parametrize("g, width", [(0, 0.3), (1, 0.2), (-1, 0.2), (-1, 0.001), (1, "ramp")])
 def test_width_pulses_cross_half_supply_the_width_apart(g, width):
-    session = sessions()["GATE.width"]
-    job = job_of(session, f"g{g}.l1")
+    slews = grid.AXES["width"][0]
+    session, job = session_of("width", f"g{range(len(slews))[g]}.l1")
+    width = grid.ramp_time(slews[g]) if width == "ramp" else width
     values = {name: width for name, _ in job.centres}
     segments, lines = step(session, job, values)
     sources = waveforms(lines)
     gate = crossings(sources["gate"], 0.5 * SUPPLY)
     data = crossings(sources["d"], 0.5 * SUPPLY)
-    span = grid.ramp_time(grid.CONSTRAINT_SLEWS[g])
+    span = grid.ramp_time(slews[g])
     for segment in segments:
         kind, _, stored = segment.name.partition("_")
         found = inside(gate, segment)
@@ -269,9 +276,8 @@ def test_width_pulses_cross_half_supply_the_width_apart(g, width):
 
 
 def test_every_value_is_echoed_after_its_own_measure():
-    for group, names in (("D-GATE.g2", LONG_EDGES), ("GATE.width", LONG_LOWS)):
-        session = sessions()[group]
-        job = session.jobs[-1]
+    for kind, names in (("setup", LONG_EDGES), ("hold", ()), ("width", LONG_LOWS)):
+        session, job = session_of(kind, -1)
         segments, lines = step(session, job, {name: 0.1 for name, _ in job.centres}, names)
         points, intervals = constraint.points_and_intervals(session, job, segments)
         echoed = []
@@ -306,8 +312,9 @@ def test_rule_step_holds_two_high_pulses_at_the_load():
 
 
 def test_segments_at_ss_and_the_largest_load_settle_longer():
-    small = job_of(sessions(SLOW)["D-GATE.g0"], "g0.d0.l0")
-    large = job_of(sessions(SLOW)["D-GATE.g0"], "g0.d0.l2")
+    found = sessions(SLOW)
+    small = session_of("setup", "g0.d0.l0", found)[1]
+    large = session_of("setup", f"g0.d0.l{len(grid.AXES['setup'][2]) - 1}", found)[1]
     assert constraint.settle(large.load, 1) > constraint.settle(small.load, 1)
     # Q settles within 0.5% of its rail in 1.3 ns after D at 37 fF and ss_100C_1v60
     assert constraint.settle(0.0371, 1) > 1.3
@@ -317,37 +324,50 @@ def test_segments_at_ss_and_the_largest_load_settle_longer():
 # Committed tables
 # -----------------------------------------------------------------------------
 
+def last(kind):
+    """Indices of the last point of a kind's tables."""
+    return tuple(count - 1 for count in grid.table_shape(kind))
+
+
 def test_committed_tables_read_by_position():
+    # the case holds base + 0.1 g + 0.01 d + 0.001 l, and base + 0.01 g + 0.001 l for a width
     tables = committed(CASES / "committed")
     item = LATCH.constraints[0]
-    assert constraint.constraint_centre(tables, item, "setup", "rise", 2, 1, 0) == pytest.approx(0.31)
-    assert constraint.constraint_centre(tables, item, "setup", "fall", 0, 2, 1) == pytest.approx(0.221)
-    assert constraint.constraint_centre(tables, item, "hold", "fall", 1, 1, 1) == \
-        pytest.approx(-0.089 - constraint.HOLD_MARGIN)
+    g, d, l = last("setup")
+    assert constraint.constraint_centre(tables, item, "setup", "rise", g, 1, 0) == \
+        (pytest.approx(0.11 + 0.1 * g), True)
+    assert constraint.constraint_centre(tables, item, "setup", "fall", 0, d, 1) == \
+        (pytest.approx(0.201 + 0.01 * d), True)
+    g, d, l = last("hold")
+    assert constraint.constraint_centre(tables, item, "hold", "fall", 1, d, l) == \
+        (pytest.approx(-0.1 + 0.01 * d + 0.001 * l - constraint.HOLD_MARGIN), True)
     width = LATCH.widths[0]
-    assert constraint.width_centre(tables, width, "high", 2, 1) == pytest.approx(0.321)
-    assert constraint.width_centre(tables, width, "low", 0, 2) == pytest.approx(0.052)
+    g, l = last("width")
+    assert constraint.width_centre(tables, width, "high", g, 1) == (pytest.approx(0.301 + 0.01 * g), True)
+    assert constraint.width_centre(tables, width, "low", 0, l) == (pytest.approx(0.05 + 0.001 * l), True)
     assert constraint.load_centre(tables, LATCH.load_rule, 1) == pytest.approx(0.0371)
 
 
 def test_searches_start_from_the_committed_tables():
     tables = committed(CASES / "committed")
     found = sessions(tables=tables)
-    session = found["D-GATE.g1"]
-    searches = {item.name: item for item in constraint.searches(session, job_of(session, "g1.d0.l2"))}
-    assert searches["setup_rise"].centre == pytest.approx(0.202)
-    assert searches["hold_rise"].centre == pytest.approx(0.002 - constraint.HOLD_MARGIN)
-    for item in searches.values():
-        assert item.passes_above and item.resolution == grid.RESOLUTION
-        assert item.half_width == pytest.approx(4 * grid.RESOLUTION)
-    session = found["GATE.width"]
-    searches = {item.name: item for item in constraint.searches(session, job_of(session, "g2.l1"))}
-    assert searches["high_1"].centre == searches["high_0"].centre == pytest.approx(0.321)
-    assert searches["low_0"].centre == pytest.approx(0.071)
-    assert all(item.least == constraint.LEAST_WIDTH for item in searches.values())
+    for kind, base in (("setup", 0.1), ("hold", -0.1)):
+        session, job = session_of(kind, "g1.d0.l1", found)
+        searches = {item.name: item for item in constraint.searches(session, job)}
+        margin = constraint.HOLD_MARGIN if kind == "hold" else 0.0
+        assert searches[f"{kind}_rise"].centre == pytest.approx(base + 0.101 - margin)
+        assert set(searches) == {f"{kind}_rise", f"{kind}_fall"}
+        for item in searches.values():
+            assert item.passes_above and item.resolution == grid.RESOLUTION and item.confirm
+            assert item.half_width == pytest.approx(4 * grid.RESOLUTION)
+    session, job = session_of("width", "g1.l1", found)
+    searches = {item.name: item for item in constraint.searches(session, job)}
+    assert set(searches) == {"high", "low"}
+    assert searches["high"].centre == pytest.approx(0.311) and searches["low"].centre == pytest.approx(0.061)
+    assert all(item.least == constraint.LEAST_WIDTH and item.confirm for item in searches.values())
     rule = constraint.rule_session(LATCH, TYPICAL, PORTS, tables)
     search, = constraint.searches(rule, rule.jobs[0])
-    assert (search.centre, search.passes_above, search.bounded) == (0.0371, False, True)
+    assert (search.centre, search.passes_above, search.bounded, search.confirm) == (0.0371, False, True, False)
     assert search.least == pytest.approx(grid.LEAST_LOAD + grid.RULE_RESOLUTION)
     assert search.most == grid.rule_most(1) and search.resolution == grid.RULE_RESOLUTION
 
@@ -356,18 +376,42 @@ def test_missing_library_gives_the_default_centres(tmp_path):
     tables = committed(tmp_path)
     assert tables.constraints == {} and tables.widths == {} and tables.loads == {}
     found = sessions(tables=tables)
-    centres = dict(found["D-GATE.g2"].jobs[4].centres)
-    assert centres == {"setup_rise": 0.05, "setup_fall": 0.05, "hold_rise": 0.0, "hold_fall": 0.0}
-    assert set(dict(found["GATE.width"].jobs[0].centres).values()) == {0.15}
+    assert dict(session_of("setup", -1, found)[1].centres) == {"setup_rise": 0.05, "setup_fall": 0.05}
+    assert dict(session_of("hold", 4, found)[1].centres) == {"hold_rise": 0.0, "hold_fall": 0.0}
+    assert set(dict(session_of("width", 0, found)[1].centres).values()) == {0.15}
+    assert all(job.committed == () for session in found.values() for job in session.jobs)
     rule = constraint.rule_session(LATCH, TYPICAL, PORTS, tables)
     assert dict(rule.jobs[0].centres) == {"rule": pytest.approx(0.02)}
 
 
+def test_sessions_hold_every_point_once_in_order():
+    found = sessions()
+    assert list(found) == constraint.group_names(LATCH)
+    for kind in ("setup", "hold", "width"):
+        points = [job.point for session in found.values() if kind_of(session) == kind for job in session.jobs]
+        shape = grid.table_shape(kind)
+        assert len(points) == len(set(points)) == math.prod(shape)
+        assert points[0] == ("g0.d0.l0" if kind != "width" else "g0.l0")
+        assert all(len(session.jobs) <= constraint.SESSION_POINTS for session in found.values())
+        sizes = [len(session.jobs) for session in found.values() if kind_of(session) == kind]
+        assert max(sizes) - min(sizes) <= 1
+
+
+LOAD_COUNT = len(grid.AXES["setup"][2])
+
+
+def case_row(first, count=LOAD_COUNT):
+    """A row of the committed case from its first value."""
+    return ", ".join(f"{first + 0.001 * l:.4f}" for l in range(count))
+
+
 @pytest.mark.parametrize("change, message", [
     (("  cell (\"si_dlxtp_1\") {", "  cell (\"si_dlxtp_1\") "), "cannot be read"),
-    (("            \"0.1100, 0.1110, 0.1120\", \\\n", ""), "rows of 3"),
-    (("\"0.2100, 0.2110, 0.2120\"", "\"0.2100, 0.2110\""), "3 finite values"),
-    (("\"0.0500, 0.0510, 0.0520\"", "\"0.0500, wide, 0.0520\""), "not a row of numbers"),
+    ((f"            \"{case_row(0.11)}\", \\\n", ""), f"rows of {LOAD_COUNT} values"),
+    ((f"\"{case_row(0.21)}\"", f"\"{case_row(0.21, LOAD_COUNT - 1)}\""), f"does not hold {LOAD_COUNT} values"),
+    ((f"\"{case_row(0.05, len(grid.AXES['width'][2]))}\"", "\"0.0500, wide\""), "not a row of numbers"),
+    (("index_2 ( \\\n            \"0.0100000", "index_2 ( \\\n            \"wide"), "index_2 row .* not a row"),
+    (("            \"0.0100000, ", "            \"nan, "), "not finite"),
     (("max_capacitance : 0.0371000000", "max_capacitance : \"wide\""), "not a number"),
 ])
 def test_garbled_committed_library_fails(tmp_path, change, message):
@@ -377,6 +421,29 @@ def test_garbled_committed_library_fails(tmp_path, change, message):
     with pytest.raises(CharacterizationError, match=message) as raised:
         committed(tmp_path)
     assert str(tmp_path / CASE_LIB.name) in str(raised.value)
+
+
+@pytest.mark.parametrize("index", ["index_1", "index_2"])
+def test_committed_tables_on_other_slews_are_not_confirmed(tmp_path, index):
+    text = CASE_LIB.read_text()
+    old = f"{index} ( \\\n            \"0.0100000, "
+    assert text.count(old) == (6 if index == "index_1" else 4)
+    (tmp_path / CASE_LIB.name).write_text(text.replace(old, f"{index} ( \\\n            \"0.0200000, "))
+    tables = committed(tmp_path)
+    assert tables.constraints == {}
+    assert set(tables.widths) == ({("GATE", "Q", "high"), ("GATE", "Q", "low")} if index == "index_2" else set())
+    found = sessions(tables=tables)
+    assert all(job.committed == () for session in found.values() if kind_of(session) != "width"
+               for job in session.jobs)
+
+
+def test_committed_tables_with_another_count_of_loads_are_not_confirmed(tmp_path):
+    text = CASE_LIB.read_text()
+    for axis in {", ".join(f"{load:.7f}" for load in grid.table_axes(kind, LOADS)[2]) for kind in ("setup", "hold")}:
+        assert text.count(f"\"{axis}\"") >= 2
+        text = text.replace(f"\"{axis}\"", f"\"{axis}, 0.0500000\"")
+    (tmp_path / CASE_LIB.name).write_text(text)
+    assert committed(tmp_path).constraints == {}
 
 
 def test_committed_tables_of_another_corner_fail():
@@ -437,56 +504,116 @@ class ModelLatch:
         return printed
 
 
-def test_searches_find_the_limits_of_a_modelled_latch(monkeypatch):
+@pytest.mark.parametrize("kind, long_edges", [("setup", LONG_EDGES), ("hold", ())])
+def test_searches_find_the_limits_of_a_modelled_latch(monkeypatch, kind, long_edges):
     limits = {"setup_rise": 0.0123, "setup_fall": 0.0871, "hold_rise": -0.0456, "hold_fall": 0.0205}
     model = ModelLatch(monkeypatch, limits)
-    session = sessions()["D-GATE.g0"]
-    job = job_of(session, "g0.d1.l2")
+    session, job = session_of(kind, "g0.d1.l1")
     found = constraint.search_point(session, job, model)
-    assert model.steps[0][:2] == ["long_rise", "long_fall"]
-    assert all(not name.startswith("long") for names in model.steps[1:] for name in names)
+    assert model.steps[0][:2] == list(long_edges) or not long_edges
+    assert all(not name.startswith("long") for names in model.steps[len(long_edges) and 1:] for name in names)
     entries = {(entry["kind"], entry["edge"]): entry for entry in constraint.entries(session, job, found)}
+    assert len(found) == len(entries) == 2
     for search in found:
         kind, _, edge = search.name.partition("_")
         assert search.result - grid.RESOLUTION < limits[search.name] <= search.result + 1e-9
         entry = entries[(f"{kind}_falling", edge)]
         margin = constraint.HOLD_MARGIN if kind == "hold" else 0.0
         assert entry["value"] == pytest.approx(search.result + margin, abs=1e-9)
-        assert (entry["g"], entry["d"], entry["l"], entry["steps"]) == (0, 1, 2, search.steps)
-    assert entries[("hold_falling", "rise")]["value"] == pytest.approx(-0.043, abs=1e-9)
+        assert (entry["g"], entry["d"], entry["l"], entry["steps"]) == (0, 1, 1, search.steps)
+    if kind == "hold":
+        assert entries[("hold_falling", "rise")]["value"] == pytest.approx(-0.043, abs=1e-9)
 
 
-def test_searches_from_their_committed_values_find_them_again(monkeypatch):
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+def test_searches_from_their_committed_values_find_them_again(monkeypatch, kind):
     limits = {"setup_rise": 0.1234, "setup_fall": -0.0171, "hold_rise": -0.0456, "hold_fall": 0.3205}
-    session = sessions()["D-GATE.g1"]
-    job = job_of(session, "g1.d2.l0")
+    session, job = session_of(kind, "g1.d1.l0")
     first = constraint.entries(session, job, constraint.search_point(session, job, ModelLatch(monkeypatch, limits)))
+    shape = grid.table_shape(kind)
     tables = {(entry["pin"], entry["related"], entry["output"], entry["kind"], entry["edge"]):
-              [[[entry["value"]] * 3] * 3] * 3 for entry in first}
-    again = constraint.sessions(LATCH, TYPICAL, PORTS, LOADS, replace(committed(), constraints=tables))[1]
-    job = job_of(again, "g1.d2.l0")
+              [[[entry["value"]] * shape[2]] * shape[1]] * shape[0] for entry in first}
+    found = {item.group: item for item in constraint.sessions(LATCH, TYPICAL, PORTS, LOADS,
+                                                              replace(committed(), constraints=tables))}
+    again, job = session_of(kind, "g1.d1.l0", found)
+    assert set(job.committed) == {f"{kind}_rise", f"{kind}_fall"}
     second = constraint.entries(again, job, constraint.search_point(again, job, ModelLatch(monkeypatch, limits)))
     assert [entry["value"] for entry in second] == [entry["value"] for entry in first]
-    assert all(entry["steps"] == 5 for entry in second)
+    # each committed limit is confirmed in two transients: at the limit and 1 ps short
+    assert all(entry["steps"] == 2 for entry in second)
 
 
-def test_width_searches_of_a_modelled_latch(monkeypatch):
-    limits = {"high_1": 0.1234, "high_0": 0.1456, "low_1": 0.0321, "low_0": 0.0654}
-    session = sessions()["GATE.width"]
-    job = job_of(session, "g1.l0")
+def test_moved_limit_is_searched_again(monkeypatch):
+    limits = {"hold_rise": -0.0456, "hold_fall": 0.3205}
+    session, job = session_of("hold", "g1.d1.l0")
+    first = constraint.entries(session, job, constraint.search_point(session, job, ModelLatch(monkeypatch, limits)))
+    shape = grid.table_shape("hold")
+    tables = {(entry["pin"], entry["related"], entry["output"], entry["kind"], entry["edge"]):
+              [[[entry["value"]] * shape[2]] * shape[1]] * shape[0] for entry in first}
+    found = {item.group: item for item in constraint.sessions(LATCH, TYPICAL, PORTS, LOADS,
+                                                              replace(committed(), constraints=tables))}
+    again, job = session_of("hold", "g1.d1.l0", found)
+    moved = {"hold_rise": -0.0406, "hold_fall": 0.3305}
+    second = constraint.entries(again, job, constraint.search_point(again, job, ModelLatch(monkeypatch, moved)))
+    values = {entry["edge"]: entry["value"] for entry in second}
+    assert values == {"rise": pytest.approx(-0.040 + constraint.HOLD_MARGIN), "fall": pytest.approx(0.331 + constraint.HOLD_MARGIN)}
+    assert all(entry["steps"] > 2 for entry in second)
+
+
+@pytest.mark.parametrize("high, low", [((0.1234, 0.1456), (0.0321, 0.0654)), ((0.1456, 0.1234), (0.0654, 0.0321))])
+def test_width_searches_of_a_modelled_latch_store_both_values(monkeypatch, high, low):
+    """The least width that stores both values is the larger of the two limits, in either order."""
+    limits = {"high_1": high[0], "high_0": high[1], "low_1": low[0], "low_0": low[1]}
+    session, job = session_of("width", "g1.l0")
     model = ModelLatch(monkeypatch, limits)
     found = {search.name: search for search in constraint.search_point(session, job, model)}
-    assert model.steps[0][:2] == ["longlow_1", "longlow_0"]
+    assert set(found) == {"high", "low"}
+    assert model.steps[0] == ["longlow_1", "longlow_0", "high_1", "high_0", "low_1", "low_0"]
     assert all(not name.startswith("long") for names in model.steps[1:] for name in names)
-    for name in limits:
-        assert found[name].result - grid.RESOLUTION < limits[name] <= found[name].result + 1e-9
+    for name, pair in (("high", high), ("low", low)):
+        assert found[name].result - grid.RESOLUTION < max(pair) <= found[name].result + 1e-9
+    entries = {entry["kind"]: entry for entry in constraint.entries(session, job, list(found.values()))}
+    assert entries["high"]["value"] == pytest.approx(found["high"].result) and "stored" not in entries["high"]
+
+
+def stopping(model, calls):
+    """A simulator that stops the transient of the listed calls, else the modelled latch."""
+    count = []
+
+    def simulate(commands, points, intervals):
+        count.append(commands)
+        if len(count) in calls:
+            raise ngspice.TimestepError("step: ngspice stopped the transient: Timestep too small")
+        return model(commands, points, intervals)
+
+    return simulate, count
+
+
+def test_step_stopped_by_ngspice_runs_again_a_femtosecond_later(monkeypatch):
+    limits = {"high_1": 0.1234, "high_0": 0.1456, "low_1": 0.0321, "low_0": 0.0654}
+    session, job = session_of("width", "g1.l0")
+    simulate, sent = stopping(ModelLatch(monkeypatch, limits), {1})
+    found = {search.name: search.result for search in constraint.search_point(session, job, simulate)}
+    assert found == {"high": pytest.approx(0.146), "low": pytest.approx(0.066)}
+    first, again = waveforms(sent[0]), waveforms(sent[1])
+    assert again["gate"][0] == first["gate"][0]
+    assert [moment for moment, _ in again["gate"][1:]] == \
+        pytest.approx([moment + constraint.NUDGE for moment, _ in first["gate"][1:]], abs=1e-9)
+    assert all(later - earlier == pytest.approx(constraint.NUDGE, abs=1e-9)
+               for earlier, later in zip(times_in(" ".join(sent[0]), "at"), times_in(" ".join(sent[1]), "at")))
+
+
+def test_step_stopped_twice_stops_the_search(monkeypatch):
+    session, job = session_of("hold", "g1.d1.l0")
+    simulate, _ = stopping(ModelLatch(monkeypatch, {"hold_rise": -0.0456, "hold_fall": 0.3205}), {1, 2})
+    with pytest.raises(ngspice.TimestepError, match="Timestep too small"):
+        constraint.search_point(session, job, simulate)
 
 
 def test_low_pulse_that_passes_at_every_width_stops_the_search(monkeypatch):
-    limits = {"high_1": 0.1234, "high_0": 0.1456, "low_1": 0.0321, "low_0": -1.0}
-    session = sessions()["GATE.width"]
-    job = job_of(session, "g1.l0")
-    with pytest.raises(CharacterizationError, match="low_0"):
+    limits = {"high_1": 0.1234, "high_0": 0.1456, "low_1": -1.0, "low_0": -1.0}
+    session, job = session_of("width", "g1.l0")
+    with pytest.raises(CharacterizationError, match="search low passes at its least value"):
         constraint.search_point(session, job, ModelLatch(monkeypatch, limits))
 
 
@@ -523,16 +650,16 @@ def extracted():
 
 def test_one_point_of_each_search_in_ngspice(tmp_path):
     found = sessions(netlist=extracted())
-    edges, widths = found["D-GATE.g0"], found["GATE.width"]
-    session = replace(edges, group="one-point", jobs=(edges.jobs[0], widths.jobs[0]))
+    session = replace(found["D-GATE.setup0"], group="one-point",
+                      jobs=tuple(session_of(kind, 0, found)[1] for kind in ("setup", "hold", "width")))
     fragment = session.run(tmp_path)
 
     values = {(entry["kind"], entry["edge"]): entry["value"] for entry in fragment["constraint_points"]}
     assert set(values) == {(kind, edge) for kind in ("setup_falling", "hold_falling") for edge in ("rise", "fall")}
     assert all(-0.3 < value < 0.3 for value in values.values())
-    widths = {(entry["kind"], entry["stored"]): entry["value"] for entry in fragment["width_points"]}
-    assert 0.02 < widths[("high", 1)] < 0.5 and 0.02 < widths[("high", 0)] < 0.5
-    assert len(widths) == 4
+    widths = {entry["kind"]: entry["value"] for entry in fragment["width_points"]}
+    assert 0.02 < widths["high"] < 0.5 and 0.02 < widths["low"] < 0.5
+    assert len(fragment["width_points"]) == 2
 
     for record in json.loads((tmp_path / "searches.json").read_text()):
         history = {round(value, 9): passed for value, passed in record["history"]}
@@ -542,7 +669,7 @@ def test_one_point_of_each_search_in_ngspice(tmp_path):
 
 
 def test_step_without_tagged_lines_stops_the_session(tmp_path, monkeypatch):
-    session = sessions(netlist=extracted())["GATE.width"]
+    session = sessions(netlist=extracted())["GATE.width0"]
     session = replace(session, jobs=session.jobs[:1])
     original = constraint.step_lines
     calls = []
@@ -553,6 +680,6 @@ def test_step_without_tagged_lines_stops_the_session(tmp_path, monkeypatch):
         return [line for line in lines if not line.startswith("echo")] if len(calls) == 2 else lines
 
     monkeypatch.setattr(constraint, "step_lines", broken)
-    with pytest.raises(CharacterizationError, match=r"si_dlxtp_1 tt_025C_1v80 GATE\.width step 2 at g0\.l0"):
+    with pytest.raises(CharacterizationError, match=r"si_dlxtp_1 tt_025C_1v80 GATE\.width0 step 2 at g0\.l0"):
         session.run(tmp_path)
     assert (tmp_path / "output.txt").is_file()

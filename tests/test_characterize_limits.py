@@ -2,6 +2,7 @@
 # test_characterize_limits.py    output limits of the results and the Liberty
 # =============================================================================
 
+import itertools
 import json
 import math
 import shutil
@@ -168,9 +169,9 @@ def latch_timing(latch, limit):
     constraints = [{"kind": f"{kind}_falling", "pin": "D", "related": "GATE", "output": "Q", "edge": edge,
                     "g": g, "d": d, "l": l, "value": 0.05}
                    for kind in ("setup", "hold") for edge in ("rise", "fall")
-                   for g in range(3) for d in range(3) for l in range(3)]
-    widths = [{"kind": kind, "pin": "GATE", "output": "Q", "stored": stored, "g": g, "l": l, "value": 0.1}
-              for kind in ("high", "low") for stored in (1, 0) for g in range(3) for l in range(3)]
+                   for g, d, l in itertools.product(*map(range, grid.table_shape(kind)))]
+    widths = [{"kind": kind, "pin": "GATE", "output": "Q", "g": g, "l": l, "value": 0.1}
+              for kind in ("high", "low") for g, l in itertools.product(*map(range, grid.table_shape("width")))]
     rule = {"output": "Q", "pin": "GATE", "width": 0.25, "corner": TYPICAL.name, "limit": limit,
             "most": grid.rule_most(latch.drive)}
     fragment = {"constraint_points": constraints, "width_points": widths}

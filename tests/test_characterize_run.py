@@ -25,8 +25,12 @@ NAMES    = ["si_clkbuf_4", "si_dlxtp_1"]
 PROGRESS = re.compile(r"characterize: (\S+) (\S+) (\S+)  (\d+)/(\d+) sessions  \d+\.\d s( {2}failed)?")
 
 # Groups of each cell: related pins in input order, constraint sessions, then leakage.
+LATCH_GROUPS = constraint.group_names(cells.cell("si_dlxtp_1"))
 GROUPS = {"si_clkbuf_4": ["A", "leakage"],
-          "si_dlxtp_1": ["D", "GATE", "D-GATE.g0", "D-GATE.g1", "D-GATE.g2", "GATE.width", "leakage"]}
+          "si_dlxtp_1": ["D", "GATE", *LATCH_GROUPS, "leakage"]}
+# The stand-in gives every point of a kind in the first session of that kind.
+FIRST  = {kind: next(group for group in LATCH_GROUPS if group.rstrip("0123456789").endswith(f".{kind}"))
+          for kind in ("setup", "hold", "width")}
 RULE   = "Q.load_rule"
 LIMIT  = 0.0371
 SESSIONS = 2 * (len(GROUPS["si_clkbuf_4"]) + len(GROUPS["si_dlxtp_1"])) + 1
@@ -87,19 +91,30 @@ def stand_in_leakage_tables(cell, corner, values):
                         for index, state in enumerate(cell.leakage)]}
 
 
-def constraint_points(cell, g, value=0.05):
+def constraint_points(cell, kind, value=0.05):
+    """Every point of a kind's tables: value + 0.01 g + 0.001 d + 0.0001 l."""
+    related, constrained, loads = grid.table_shape(kind)
     return [{"kind": f"{kind}_{item.edge}", "pin": item.pin, "related": item.related, "output": item.output,
-             "edge": edge, "g": g, "d": d, "l": l, "value": value + 0.001 * (3 * d + l), "steps": 6}
-            for item in cell.constraints for kind in ("setup", "hold") for edge in ("rise", "fall")
-            for d in range(3) for l in range(3)]
+             "edge": edge, "g": g, "d": d, "l": l, "value": value + 0.01 * g + 0.001 * d + 0.0001 * l, "steps": 6}
+            for item in cell.constraints for edge in ("rise", "fall")
+            for g in range(related) for d in range(constrained) for l in range(loads)]
 
 
-def width_points(cell, high=(0.1, 0.12), low=(0.08, 0.07)):
-    values = {"high": dict(zip((1, 0), high)), "low": dict(zip((1, 0), low))}
-    return [{"kind": kind, "pin": item.pin, "output": item.output, "stored": stored, "g": g, "l": l,
-             "value": values[kind][stored] + 0.01 * l, "steps": 6}
-            for item in cell.widths for kind in ("high", "low") for stored in (1, 0)
-            for g in range(3) for l in range(3)]
+def width_points(cell, high=0.12, low=0.08):
+    """Every point of the width tables: value + 0.01 l."""
+    slews, loads = grid.table_shape("width")
+    values = {"high": high, "low": low}
+    return [{"kind": kind, "pin": item.pin, "output": item.output, "g": g, "l": l,
+             "value": values[kind] + 0.01 * l, "steps": 6}
+            for item in cell.widths for kind in ("high", "low") for g in range(slews) for l in range(loads)]
+
+
+def constraint_fragment(cell, group):
+    """Fragment of one constraint session: all points of its kind in the first session of the kind."""
+    for kind in ("setup", "hold"):
+        if group == FIRST[kind]:
+            return {"constraint_points": constraint_points(cell, kind)}
+    return {"width_points": width_points(cell)} if group == FIRST["width"] else {}
 
 
 def rule_fragment(cell, limit=LIMIT):
@@ -133,14 +148,9 @@ class StandInConstraint:
     @staticmethod
     def sessions(cell, corner, netlist, loads, committed):
         assert loads == grid.loads(cell.drive, LIMIT)
-        found = [StandInSearch(cell.name, corner.name, f"D-GATE.g{g}",
-                               StandInConstraint.fragments.get(f"D-GATE.g{g}",
-                                                               {"constraint_points": constraint_points(cell, g)}))
-                 for g in range(3)]
-        found.append(StandInSearch(cell.name, corner.name, "GATE.width",
-                                   StandInConstraint.fragments.get("GATE.width",
-                                                                   {"width_points": width_points(cell)})))
-        return found
+        return [StandInSearch(cell.name, corner.name, group,
+                              StandInConstraint.fragments.get(group, constraint_fragment(cell, group)))
+                for group in constraint.group_names(cell)]
 
     @staticmethod
     def rule_session(cell, corner, netlist, committed):
@@ -279,17 +289,23 @@ def test_result_holds_the_fixed_keys_and_the_fragments(stand_ins, tmp_path):
     assert result["max_capacitance"] == {"Q": LIMIT}
     assert result["load_rule"] == {key: value for key, value in rule_fragment(cells.cell("si_dlxtp_1"))["load_rule"].items()
                                    if key != "steps"}
-    assert result["constraint_axes"] == {"related_slews": [0.01, 0.2, 1.5], "constrained_slews": [0.01, 0.2, 1.5],
-                                         "loads": [0.0005, grid.loads(1, LIMIT)[3], LIMIT]}
+    for kind in ("setup", "hold"):
+        related, constrained, loads = grid.table_axes(kind, grid.loads(1, LIMIT))
+        assert result["constraint_axes"][kind] == {"related_slews": list(related),
+                                                   "constrained_slews": list(constrained), "loads": list(loads)}
+    assert result["constraint_axes"]["hold"]["loads"][-1] == LIMIT
+    assert result["width_axes"] == {"related_slews": list(grid.AXES["width"][0]),
+                                    "loads": list(grid.table_axes("width", grid.loads(1, LIMIT))[1])}
     setup, hold = result["constraints"]
     assert [entry["timing_type"] for entry in (setup, hold)] == ["setup_falling", "hold_falling"]
     assert (setup["pin"], setup["related"], setup["output"]) == ("D", "GATE", "Q")
-    assert setup["rise"][2][1][0] == pytest.approx(0.05 + 0.003) and setup["fall"][0][2][1] == pytest.approx(0.057)
+    assert setup["rise"][1][2][0] == pytest.approx(0.05 + 0.012)
+    assert hold["fall"][2][0][1] == pytest.approx(0.05 + 0.0201)
     widths = result["widths"][0]
     assert (widths["pin"], widths["output"]) == ("GATE", "Q")
-    assert widths["high"] == [pytest.approx([0.12, 0.13, 0.14])] * 3
-    assert widths["low"] == [pytest.approx([0.08, 0.09, 0.1])] * 3
-    assert widths["high_by_value"]["1"][0] == pytest.approx([0.1, 0.11, 0.12])
+    loads = len(result["width_axes"]["loads"])
+    assert widths["high"] == [pytest.approx([0.12 + 0.01 * l for l in range(loads)])] * len(grid.AXES["width"][0])
+    assert widths["low"][0] == pytest.approx([0.08 + 0.01 * l for l in range(loads)])
     assert result["max_transition"] == {"D": 1.5, "GATE": 1.5, "Q": 1.5}
     assert [(arc["related"], arc["timing_type"]) for arc in result["arcs"]] == [("D", "combinational"),
                                                                              ("GATE", "rising_edge")]
@@ -353,17 +369,6 @@ def test_leakage_states_out_of_order_are_refused(stand_ins, monkeypatch, tmp_pat
             characterize(tmp_path, names=["si_clkbuf_4"], corner_names=[TYPICAL])
 
 
-@pytest.mark.parametrize("high, worst", [((0.1, 0.12), 0.12), ((0.12, 0.1), 0.12)])
-def test_width_entry_is_the_larger_of_storing_1_and_0(stand_ins, tmp_path, high, worst):
-    latch = cells.cell("si_dlxtp_1")
-    StandInConstraint.fragments["GATE.width"] = {"width_points": width_points(latch, high=high, low=high[::-1])}
-    characterize(tmp_path, names=["si_dlxtp_1"], corner_names=[TYPICAL])
-    widths = json.loads((tmp_path / TYPICAL / "si_dlxtp_1.json").read_text())["widths"][0]
-    assert widths["high"][1][0] == pytest.approx(worst) and widths["low"][1][0] == pytest.approx(worst)
-    assert widths["high_by_value"]["1"][1][0] == pytest.approx(high[0])
-    assert widths["high_by_value"]["0"][1][0] == pytest.approx(high[1])
-
-
 def drop_first(points):
     return points[1:]
 
@@ -377,20 +382,22 @@ def garble_first(points):
 
 
 def move_first(points):
-    return [dict(points[0], l=3)] + points[1:]
+    return [dict(points[0], l=len(grid.AXES["hold"][2]))] + points[1:]
 
 
-@pytest.mark.parametrize("group, key, change, message", [
-    ("D-GATE.g1", "constraint_points", drop_first, r"constraint D GATE Q setup_falling rise has no value at g1\.d0\.l0"),
-    ("D-GATE.g1", "constraint_points", repeat_first, r"at g1\.d0\.l0 is given twice"),
-    ("D-GATE.g2", "constraint_points", garble_first, r"holds '0\.05', not a finite number"),
-    ("D-GATE.g0", "constraint_points", move_first, r"l is 3, not an index below 3"),
-    ("GATE.width", "width_points", drop_first, r"width high of GATE storing 1 has no value at g0\.l0"),
-    ("GATE.width", "width_points", repeat_first, r"given twice"),
+@pytest.mark.parametrize("kind, key, change, message", [
+    ("setup", "constraint_points", drop_first, r"constraint D GATE Q setup_falling rise has no value at g0\.d0\.l0"),
+    ("setup", "constraint_points", repeat_first, r"at g0\.d0\.l0 is given twice"),
+    ("hold", "constraint_points", garble_first, r"holds '0\.05', not a finite number"),
+    ("hold", "constraint_points", move_first, rf"l is {len(grid.AXES['hold'][2])}, not an index below "
+                                              rf"{len(grid.AXES['hold'][2])}"),
+    ("width", "width_points", drop_first, r"width high of GATE has no value at g0\.l0"),
+    ("width", "width_points", repeat_first, r"given twice"),
 ])
-def test_constraint_points_that_do_not_fill_the_tables_raise(stand_ins, tmp_path, group, key, change, message):
+def test_constraint_points_that_do_not_fill_the_tables_raise(stand_ins, tmp_path, kind, key, change, message):
     latch = cells.cell("si_dlxtp_1")
-    points = constraint_points(latch, int(group[-1])) if key == "constraint_points" else width_points(latch)
+    group = FIRST[kind]
+    points = constraint_points(latch, kind) if key == "constraint_points" else width_points(latch)
     StandInConstraint.fragments[group] = {key: change(points)}
     with pytest.raises(CharacterizationError, match=f"^si_dlxtp_1 {TYPICAL} result: .*{message}"):
         characterize(tmp_path, names=["si_dlxtp_1"], corner_names=[TYPICAL])
@@ -413,9 +420,8 @@ def test_load_rule_at_its_most_sets_the_largest_table_load(stand_ins, monkeypatc
     StandInConstraint.fragments[RULE] = rule_fragment(cells.cell("si_dlxtp_1"), 0.15)
     monkeypatch.setattr(StandInConstraint, "sessions", staticmethod(
         lambda cell, corner, netlist, loads, committed: [
-            StandInSearch(cell.name, corner.name, f"D-GATE.g{g}", {"constraint_points": constraint_points(cell, g)})
-            for g in range(3)] + [StandInSearch(cell.name, corner.name, "GATE.width",
-                                                {"width_points": width_points(cell)})]))
+            StandInSearch(cell.name, corner.name, group, constraint_fragment(cell, group))
+            for group in constraint.group_names(cell)]))
     characterize(tmp_path, names=["si_dlxtp_1"], corner_names=[SLOW])
     result = json.loads((tmp_path / SLOW / "si_dlxtp_1.json").read_text())
     assert result["loads"][-1] == 0.15 and result["max_capacitance"] == {"Q": 0.15}

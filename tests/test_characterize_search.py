@@ -176,6 +176,40 @@ def test_search_from_its_own_result_finds_it_again(make, limit, passes_above):
 
 
 # -----------------------------------------------------------------------------
+# Confirmation of a committed limit
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("passes_above, short", [(True, 0.049), (False, 0.051)])
+def test_true_limit_is_confirmed_in_two_trials(passes_above, short):
+    limit = CENTRE - 0.0004 if passes_above else CENTRE + 0.0004
+    search = finish(setup(passes_above=passes_above, confirm=True), monotone(limit, passes_above))
+    assert search.result == CENTRE
+    assert sorted(value for value, _ in search.history) == sorted([CENTRE, short])
+    assert dict(search.history) == {CENTRE: True, short: False}
+
+
+@pytest.mark.parametrize("passes_above, limit", [
+    (True,  0.0486), (True,  0.0501), (True,  0.0731), (True,  0.0213),
+    (False, 0.0514), (False, 0.0499), (False, 0.0269), (False, 0.0787),
+])
+def test_limit_that_moved_is_searched_to_the_same_resolution(passes_above, limit):
+    search = finish(setup(passes_above=passes_above, confirm=True), monotone(limit, passes_above))
+    assert search.steps > 2
+    assert 0 <= (search.result - limit if passes_above else limit - search.result) <= RESOLUTION
+    assert search.result != CENTRE
+
+
+def test_confirmation_past_a_clamp_is_an_empty_bracket():
+    with pytest.raises(SearchError, match="first bracket 0.0005 to 0.0005 is empty"):
+        Search("width", 0.0005, True, RESOLUTION, HALF_WIDTH, least=0.0005, confirm=True)
+
+
+def test_confirm_must_be_a_boolean():
+    with pytest.raises(SearchError, match="must be booleans"):
+        setup(confirm=1)
+
+
+# -----------------------------------------------------------------------------
 # Searches in lock step
 # -----------------------------------------------------------------------------
 

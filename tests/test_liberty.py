@@ -128,18 +128,19 @@ def test_template_axes_are_the_loads_of_each_cell(libraries):
 
 def test_constraint_and_width_templates(libraries):
     library = libraries[TYPICAL][1]
-    loads = list(grid.constraint_loads(result(TYPICAL, LATCH)["loads"]))
-    template = library.get_group("lu_table_template", f"constraint_template_{LATCH}")
-    assert [text(template[f"variable_{place}"]) for place in (1, 2, 3)] == [
-        "related_pin_transition", "constrained_pin_transition", "related_out_total_output_net_capacitance"]
-    assert flat(axis_of(template, f"index_{place}") for place in (1, 2, 3)) == pytest.approx(
-        flat([grid.CONSTRAINT_SLEWS, grid.CONSTRAINT_SLEWS, loads]))
+    loads = result(TYPICAL, LATCH)["loads"]
+    for kind in ("setup", "hold"):
+        template = library.get_group("lu_table_template", f"{kind}_template_{LATCH}")
+        assert [text(template[f"variable_{place}"]) for place in (1, 2, 3)] == [
+            "related_pin_transition", "constrained_pin_transition", "related_out_total_output_net_capacitance"]
+        assert flat(axis_of(template, f"index_{place}") for place in (1, 2, 3)) == pytest.approx(
+            flat(grid.table_axes(kind, loads)))
     template = library.get_group("lu_table_template", f"width_template_{LATCH}")
     assert [text(template[f"variable_{place}"]) for place in (1, 2)] == [
         "related_pin_transition", "related_out_total_output_net_capacitance"]
     assert "variable_3" not in template
     assert flat(axis_of(template, f"index_{place}") for place in (1, 2)) == pytest.approx(
-        flat([grid.CONSTRAINT_SLEWS, loads]))
+        flat(grid.table_axes("width", loads)))
     names = [text(group.args[0]) for group in library.get_groups("lu_table_template")]
     assert not [name for name in names if "clkbuf" in name and not name.startswith("delay_template")]
 
@@ -258,27 +259,29 @@ def test_number_text():
 @pytest.mark.parametrize("name", [TYPICAL, SLOW])
 @pytest.mark.parametrize("kind", ["setup_falling", "hold_falling"])
 def test_constraint_tables_at_their_axes(libraries, name, kind):
-    """Each [g][d][l] entry of the result is row g * 3 + d, column l, with the loads as index_3."""
+    """Each [g][d][l] entry of the result is row g * D + d, column l, with the loads as index_3."""
     data = result(name, LATCH)
     entry = next(item for item in data["constraints"] if item["timing_type"] == kind)
     timing = timing_of(libraries[name][1], LATCH, "D", kind)
     assert text(timing["related_pin"]) == "GATE" and text(timing["related_output_pin"]) == "Q"
     for edge, key in EDGES:
         table = timing.get_group(key)
-        assert text(table.args[0]) == f"constraint_template_{LATCH}"
-        assert axis_of(table, "index_1") == pytest.approx(grid.CONSTRAINT_SLEWS)
-        assert axis_of(table, "index_2") == pytest.approx(grid.CONSTRAINT_SLEWS)
-        assert axis_of(table, "index_3") == pytest.approx(grid.constraint_loads(data["loads"]))
-        assert axis_of(table, "index_3") == pytest.approx(data["constraint_axes"]["loads"])
+        short = kind.partition("_")[0]
+        assert text(table.args[0]) == f"{short}_template_{LATCH}"
+        related, constrained, loads = grid.table_axes(short, data["loads"])
+        assert axis_of(table, "index_1") == pytest.approx(related)
+        assert axis_of(table, "index_2") == pytest.approx(constrained)
+        assert axis_of(table, "index_3") == pytest.approx(loads)
+        assert axis_of(table, "index_3") == pytest.approx(data["constraint_axes"][short]["loads"])
         values = table.get_array("values")
-        assert values.shape == (9, 3)
-        for g in range(3):
-            for d in range(3):
-                assert list(values[g * 3 + d]) == pytest.approx(entry[edge][g][d], abs=1e-10)
+        assert values.shape == (len(related) * len(constrained), len(loads))
+        for g in range(len(related)):
+            for d in range(len(constrained)):
+                assert list(values[g * len(constrained) + d]) == pytest.approx(entry[edge][g][d], abs=1e-10)
 
     # every axis and edge moves the value, so that an exchange shows
     rise, fall = entry["rise"], entry["fall"]
-    assert len({rise[0][1][2], rise[1][0][2], rise[2][1][0], rise[1][2][0], rise[0][2][1], rise[2][0][1]}) == 6
+    assert len({rise[0][0][0], rise[1][0][0], rise[0][1][0], rise[0][0][1]}) == 4
     assert rise[1][1][1] != fall[1][1][1]
 
 
@@ -292,12 +295,13 @@ def test_width_tables_under_gate(libraries, name):
     for kind, key in (("high", "rise_constraint"), ("low", "fall_constraint")):
         table = timing.get_group(key)
         assert text(table.args[0]) == f"width_template_{LATCH}"
-        assert axis_of(table, "index_1") == pytest.approx(grid.CONSTRAINT_SLEWS)
-        assert axis_of(table, "index_2") == pytest.approx(data["constraint_axes"]["loads"])
+        assert axis_of(table, "index_1") == pytest.approx(grid.table_axes("width", data["loads"])[0])
+        assert axis_of(table, "index_2") == pytest.approx(grid.table_axes("width", data["loads"])[1])
+        assert axis_of(table, "index_2") == pytest.approx(data["width_axes"]["loads"])
         assert "index_3" not in table
         assert flat(table.get_array("values")) == pytest.approx(flat(entry[kind]), abs=1e-10)
     assert entry["high"][1][1] != entry["low"][1][1]
-    assert entry["high"][0][2] != entry["high"][2][0]
+    assert entry["high"][0][1] != entry["high"][1][0]
     assert "min_pulse_width_high" not in gate and "min_pulse_width_low" not in gate
     assert [text(group["timing_type"]) for group in pin_of(libraries[name][1], LATCH, "D").get_groups("timing")] \
         == ["setup_falling", "hold_falling"]
@@ -358,6 +362,10 @@ endmodule
 """
 
 
+# GATE and D slew of the reports, a point of every constraint and width slew axis (ns)
+REPORT_SLEW = 0.01
+
+
 def constraint_report(folder, library, load):
     """Setup and hold of latch/D (rise and fall of D), and high width of GATE, at a load on Q.
 
@@ -370,8 +378,8 @@ def constraint_report(folder, library, load):
         "read_verilog top.v",
         "link_design top",
         "create_clock -name clk -period 10 [get_ports gate]",
-        f"set_clock_transition {grid.CONSTRAINT_SLEWS[1]} [get_clocks clk]",
-        f"set_input_transition {grid.CONSTRAINT_SLEWS[1]} [get_ports d]",
+        f"set_clock_transition {REPORT_SLEW} [get_clocks clk]",
+        f"set_input_transition {REPORT_SLEW} [get_ports d]",
         "set_input_delay 1 -clock clk [get_ports d]",
         f"set_load {load} [get_ports q]",
         "report_checks -path_delay max -rise_to latch/D -digits 6",
@@ -396,18 +404,22 @@ def test_opensta_constraints_follow_the_load_on_q(tmp_path):
     data = result(TYPICAL, LATCH)
     setup, hold = data["constraints"]
     width = data["widths"][0]
-    loads = data["constraint_axes"]["loads"]
+    axes = {kind: data["constraint_axes"][kind] for kind in ("setup", "hold")}
+    axes["width"] = data["width_axes"]
+    at = {kind: (axis["related_slews"].index(REPORT_SLEW), axis.get("constrained_slews", [REPORT_SLEW]).index(REPORT_SLEW))
+          for kind, axis in axes.items()}
+    assert len({(axis["loads"][0], axis["loads"][-1]) for axis in axes.values()}) == 1
     found = {}
-    for l in (0, 2):
+    for l in (0, -1):
         folder = tmp_path / f"load{l}"
         folder.mkdir()
-        found[l] = constraint_report(folder, path, loads[l])
-        # GATE and D slew are the middle table slew, index 1
-        assert found[l][0] == pytest.approx([setup["rise"][1][1][l], setup["fall"][1][1][l]], abs=1e-6)
-        assert found[l][1] == pytest.approx([hold["rise"][1][1][l], hold["fall"][1][1][l]], abs=1e-6)
-        assert found[l][2] == pytest.approx(width["high"][1][l], abs=1e-6)
-    assert found[0][0][0] < found[2][0][0] - 0.05
-    assert found[0][1][0] > found[2][1][0] + 0.03
+        found[l] = constraint_report(folder, path, axes["setup"]["loads"][l])
+        (g, d), (h, e), (w, _) = at["setup"], at["hold"], at["width"]
+        assert found[l][0] == pytest.approx([setup["rise"][g][d][l], setup["fall"][g][d][l]], abs=1e-6)
+        assert found[l][1] == pytest.approx([hold["rise"][h][e][l], hold["fall"][h][e][l]], abs=1e-6)
+        assert found[l][2] == pytest.approx(width["high"][w][l], abs=1e-6)
+    assert found[0][0][0] < found[-1][0][0] - 0.05
+    assert found[0][1][0] > found[-1][1][0] + 0.03
 
 
 # -----------------------------------------------------------------------------
@@ -491,11 +503,15 @@ def default_loads(path):
 
 def constraint_axis_off(path):
     def change(data):
-        data["constraint_axes"]["loads"][1] = data["loads"][2]
+        data["constraint_axes"]["hold"]["loads"][1] = OFF_LOAD
     edit(path, change)
 
 
 # constraint and width tables
+
+SETUP_AXES = grid.table_axes("setup", grid.loads(1, LIMIT))
+HOLD_AXES  = grid.table_axes("hold", grid.loads(1, LIMIT))
+OFF_LOAD   = 0.0012345
 
 def no_constraints(path):
     edit(path, lambda data: data.pop("constraints"))
@@ -518,7 +534,7 @@ def constraint_with_extra_key(path):
 
 
 def short_row(path):
-    edit(path, lambda data: data["constraints"][0]["rise"][1][2].pop())
+    edit(path, lambda data: data["constraints"][0]["rise"][1][1].pop())
 
 
 def missing_plane(path):
@@ -527,20 +543,18 @@ def missing_plane(path):
 
 def string_in_table(path):
     def change(data):
-        data["constraints"][1]["fall"][2][0][1] = "0.1"
+        data["constraints"][1]["fall"][1][0][1] = "0.1"
     edit(path, change)
 
 
 def zero_width(path):
     def change(data):
-        data["widths"][0]["low"][2][1] = 0.0
+        data["widths"][0]["low"][1][1] = 0.0
     edit(path, change)
 
 
-def string_in_stored_value(path):
-    def change(data):
-        data["widths"][0]["high_by_value"]["0"][0][0] = "x"
-    edit(path, change)
+def width_with_extra_key(path):
+    edit(path, lambda data: data["widths"][0].update(high_by_value={}))
 
 
 def buffer_with_constraints(path):
@@ -569,17 +583,20 @@ FAULTS = [
     (rule_with_extra_key,       "si_dlxtp_1.json: key load_rule.steps: is not a key of the result"),
     (no_rule,                   "si_dlxtp_1.json: key load_rule: missing"),
     (default_loads,             "si_dlxtp_1.json: key loads[1]: 0.002 is not the grid's 0.001025"),
-    (constraint_axis_off,       "si_dlxtp_1.json: key constraint_axes.loads[1]: 0.0021011 is not the grid's 0.004307"),
+    (constraint_axis_off,       f"si_dlxtp_1.json: key constraint_axes.hold.loads[1]: {OFF_LOAD:g} is not the grid's "
+                                f"{HOLD_AXES[2][1]:g}"),
     (no_constraints,            "si_dlxtp_1.json: key constraints: missing"),
     (no_widths,                 "si_dlxtp_1.json: key widths: missing"),
     (no_hold,                   "si_dlxtp_1.json: key constraints: 1 entries, not 2"),
     (setup_twice,               "si_dlxtp_1.json: key constraints: 2 entries of D-GATE setup_falling, not 1"),
     (constraint_with_extra_key, "si_dlxtp_1.json: key constraints[0].when: is not a key of the result"),
-    (short_row,                 "si_dlxtp_1.json: key constraints[0].rise[1][2]: 2 values, not 3"),
-    (missing_plane,             "si_dlxtp_1.json: key constraints[1].fall: 2 tables, not 3"),
-    (string_in_table,           "si_dlxtp_1.json: key constraints[1].fall[2][0][1]: '0.1' is not a number"),
-    (zero_width,                "si_dlxtp_1.json: key widths[0].low[2][1]: 0.0 is not positive"),
-    (string_in_stored_value,    "si_dlxtp_1.json: key widths[0].high_by_value.0[0][0]: 'x' is not a number"),
+    (short_row,                 f"si_dlxtp_1.json: key constraints[0].rise[1][1]: {len(SETUP_AXES[2]) - 1} values, "
+                                f"not {len(SETUP_AXES[2])}"),
+    (missing_plane,             f"si_dlxtp_1.json: key constraints[1].fall: {len(HOLD_AXES[0]) - 1} tables, "
+                                f"not {len(HOLD_AXES[0])}"),
+    (string_in_table,           "si_dlxtp_1.json: key constraints[1].fall[1][0][1]: '0.1' is not a number"),
+    (zero_width,                "si_dlxtp_1.json: key widths[0].low[1][1]: 0.0 is not positive"),
+    (width_with_extra_key,      "si_dlxtp_1.json: key widths[0].high_by_value: is not a key of the result"),
     (buffer_with_constraints,   "si_clkbuf_4.json: key constraints: si_clkbuf_4 has no constraints in its description"),
     (buffer_with_load_rule,     "si_clkbuf_4.json: key load_rule: si_clkbuf_4 has no load rule in its description"),
 ]
@@ -617,7 +634,9 @@ def test_limits_at_their_ends_pass(tmp_path):
     def change(data):
         data["load_rule"]["limit"] = most
         data["loads"] = list(grid.loads(1, most))
-        data["constraint_axes"]["loads"] = list(grid.constraint_loads(data["loads"]))
+        for kind in ("setup", "hold"):
+            data["constraint_axes"][kind]["loads"] = list(grid.table_axes(kind, data["loads"])[2])
+        data["width_axes"]["loads"] = list(grid.table_axes("width", data["loads"])[1])
     edit(path, change)
     code, out = build(tmp_path / "most", TYPICAL, results)
     assert code == 0

@@ -87,6 +87,18 @@ def test_aborted_transient_raises(tmp_path):
             session.step(["tran 1p 1n", "echo SLPOINT rc delay 0.5 ok 1e-9"], POINT, INTERVAL)
 
 
+def test_timestep_too_small_is_named_before_the_measures_it_fails(tmp_path):
+    deck = (CASES / "feedback_abort.sp").read_text()
+    with Interactive(deck, tmp_path, "rc") as session:
+        with pytest.raises(ngspice.TimestepError, match="step 1 in .*stopped the transient: .*Timestep too small"):
+            session.step(["tran 1p 1n", "meas tran late find v(out) at=0.9n", "echo SLPOINT rc delay 0.5 ok $&late"],
+                         POINT, INTERVAL)
+        # the session goes on
+        with pytest.raises(SimulationError, match="step 2 in .*measure failed") as raised:
+            session.step(["meas tran gone find v(out) at=2n", "echo SLPOINT rc delay 0.5 ok $&gone"], POINT, INTERVAL)
+        assert not isinstance(raised.value, ngspice.TimestepError)
+
+
 # -----------------------------------------------------------------------------
 # Limits
 # -----------------------------------------------------------------------------

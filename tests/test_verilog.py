@@ -118,16 +118,19 @@ def checks_of(text):
 def at_nominal(corner, timing_type=None, width=None):
     """(rise, fall) of a constraint, or a width table, of the case result at the nominal point."""
     data = result(corner, LATCH)
-    slews, loads = grid.CONSTRAINT_SLEWS, data["constraint_axes"]["loads"]
     slew, load = grid.NOMINAL_SLEW, grid.nominal_load(1)
 
-    def plane(rows):
+    def plane(slews, loads, rows):
         return between(slews, [between(loads, line, load) for line in rows], slew)
 
     if width is not None:
-        return plane(data["widths"][0][width])
+        axes = data["width_axes"]
+        return plane(axes["related_slews"], axes["loads"], data["widths"][0][width])
     entry = next(item for item in data["constraints"] if item["timing_type"] == timing_type)
-    return tuple(between(slews, [plane(rows) for rows in entry[edge]], slew) for edge in ("rise", "fall"))
+    axes = data["constraint_axes"][timing_type.partition("_")[0]]
+    return tuple(between(axes["related_slews"],
+                         [plane(axes["constrained_slews"], axes["loads"], rows) for rows in entry[edge]], slew)
+                 for edge in ("rise", "fall"))
 
 
 def test_timing_checks_at_nominal_point(models):
@@ -407,11 +410,11 @@ def test_liberty_missing_cell_or_arc_fails(typical, tmp_path, capsys, pin, relat
 def test_constraint_template_of_other_variables_fails(typical, tmp_path):
     text = typical.read_text()
     variable = 'variable_3 : "related_out_total_output_net_capacitance";'
-    assert text.count(variable) == 1
+    assert text.count(variable) == 2
     path = tmp_path / "other.lib"
-    path.write_text(text.replace(variable, 'variable_3 : "total_output_net_capacitance";'))
+    path.write_text(text.replace(variable, 'variable_3 : "total_output_net_capacitance";', 1))
     with pytest.raises(VerilogError, match="setup_falling of D to GATE rise_constraint: template "
-                                           "constraint_template_si_dlxtp_1 variable_3 is total_output_net_capacitance"):
+                                           "setup_template_si_dlxtp_1 variable_3 is total_output_net_capacitance"):
         verilog.models(path)
 
 

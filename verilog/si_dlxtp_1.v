@@ -45,10 +45,10 @@ module si_dlxtp_1 (
         (D => Q)                   = (0.161109, 0.173874);
         (posedge GATE => (Q +: D)) = (0.213482, 0.218733);
 
-        // $setuphold, since $setup and $hold take no negative limit
-        $setuphold(negedge GATE, D, 0.092610, -0.012295);
-        $width(posedge GATE, 0.147521);
-        $width(negedge GATE, 0.195568);
+        $setup(D, negedge GATE, 0.097693);
+        $hold(negedge GATE, D, 0.015564);
+        $width(posedge GATE, 0.148595);
+        $width(negedge GATE, 0.194996);
     endspecify
 
 endmodule

@@ -21,7 +21,8 @@ ROOT = Path(__file__).resolve().parents[2]
 
 # Pass criteria: setup delay over the long-offset delay, the time by which Q may
 # lead the GATE-to-Q delay of a long low pulse (ns), distance of the final level
-# from its rail (share of supply), and the margin added to the hold (ns).
+# from its rail and, in a hold segment, of every level (share of supply), and the
+# margin added to the hold (ns).
 SETUP_FACTOR = 1.05
 LOW_MARGIN   = 0.002
 FINAL_SHARE  = 0.1
@@ -39,6 +40,9 @@ HALF_STEPS      = 4
 LEAST_WIDTH     = 0.001
 STEPS_PER_POINT = 40
 
+# Points of one session, so that sessions share the cores.
+SESSION_POINTS = 24
+
 # Segment times (ns). Settling is sized on Q at ss_100C_1v60, where Q comes
 # within 0.5% of its rail 0.3 ns plus 27 ns per pF after a step of D. In a
 # high-width segment D moves HOLD_GAP after GATE closes and LEAD before the pulse.
@@ -47,8 +51,10 @@ SETTLE_SLOPE = 30.0
 HOLD_GAP     = 0.5
 LEAD         = 0.5
 
-# Pulse widths closer than this to the ramp time are drawn as a peak (ns).
+# Pulse widths closer than this to the ramp time are drawn as a peak (ns), and the
+# shift of a step that ngspice stopped with a timestep too small (ns).
 TIME_TOLERANCE = 1e-6
+NUDGE          = 1e-6
 
 # Accepted printed values: Q before the edges (share of supply from its rail),
 # levels (share of supply beyond the rails) and times (s).
@@ -75,12 +81,6 @@ def near_rail(level, rail, supply):
     return level <= FINAL_SHARE * supply
 
 
-def old_side(level, old, supply):
-    """Whether a level stays strictly on the side of 50% that holds the old value."""
-    middle = grid.DELAY_THRESHOLD * supply
-    return level < middle if old == 0 else level > middle
-
-
 def setup_passes(delay, long_delay, window, end, new, supply):
     """Q crossed 50% towards new inside the window, at most SETUP_FACTOR times the
     long-offset delay after D, and ended near the new rail."""
@@ -89,8 +89,8 @@ def setup_passes(delay, long_delay, window, end, new, supply):
 
 
 def hold_passes(excursion, end, old, supply):
-    """Q stayed on the old side of 50% after the GATE edge and ended near the old rail."""
-    return old_side(excursion, old, supply) and near_rail(end, old, supply)
+    """Q stayed within FINAL_SHARE of supply of the old rail for the whole segment and ended there."""
+    return near_rail(excursion, old, supply) and near_rail(end, old, supply)
 
 
 def high_passes(end, stored, supply):
@@ -152,31 +152,61 @@ def timings(pin, where, **wanted):
     return found[0] if found else None
 
 
-def table_rows(timing, kind, rows, columns, where):
-    """Values of one table as rows of numbers, or None where the table is absent."""
+def numbers(line, where):
+    """Finite numbers of one quoted row."""
+    try:
+        found = [float(field) for field in text(line).split(",")]
+    except ValueError:
+        raise CharacterizationError(f"{where} row {text(line)!r} is not a row of numbers") from None
+    if not all(math.isfinite(number) for number in found):
+        raise CharacterizationError(f"{where} row {text(line)!r} holds a value that is not finite")
+    return found
+
+
+def on_axis(found, wanted):
+    return len(found) == len(wanted) and all(math.isclose(a, b, rel_tol=1e-9) for a, b in zip(found, wanted))
+
+
+def table_rows(timing, kind, slews, loads, where):
+    """Values of one table nested by its slew axes and then its loads, or None where the
+    table is absent or was written on other slews or another count of loads.
+
+    slews holds the grid slews of each slew axis (ns), loads the count of loads.
+    """
     tables = timing.get_groups(kind)
     if not tables:
         return None
     if len(tables) > 1:
         raise CharacterizationError(f"{where} {kind} is given {len(tables)} times")
+    where = f"{where} {kind}"
+    axes = []
+    for place in range(1, len(slews) + 2):
+        line = tables[0].get(f"index_{place}")
+        if not isinstance(line, list) or len(line) != 1:
+            raise CharacterizationError(f"{where} has no index_{place} of one row")
+        axes.append(numbers(line[0], f"{where} index_{place}"))
+    if not all(on_axis(found, wanted) for found, wanted in zip(axes, slews)) or len(axes[-1]) != loads:
+        return None
+
+    count = math.prod(len(axis) for axis in slews)
     lines = tables[0].get("values")
-    if not isinstance(lines, list) or len(lines) != rows:
-        raise CharacterizationError(f"{where} {kind} does not hold {rows} rows of {columns} values")
-    found = []
+    if not isinstance(lines, list) or len(lines) != count:
+        raise CharacterizationError(f"{where} does not hold {count} rows of {loads} values")
+    rows = []
     for line in lines:
-        fields = text(line).split(",")
-        try:
-            numbers = [float(field) for field in fields]
-        except ValueError:
-            raise CharacterizationError(f"{where} {kind} row {text(line)!r} is not a row of numbers") from None
-        if len(numbers) != columns or not all(math.isfinite(number) for number in numbers):
-            raise CharacterizationError(f"{where} {kind} row {text(line)!r} does not hold {columns} finite values")
-        found.append(numbers)
-    return found
+        rows.append(numbers(line, where))
+        if len(rows[-1]) != loads:
+            raise CharacterizationError(f"{where} row {text(line)!r} does not hold {loads} values")
+    for axis in reversed(slews[1:]):
+        rows = [rows[start:start + len(axis)] for start in range(0, len(rows), len(axis))]
+    return rows
 
 
 def committed(cell, corner, folder=ROOT / "lib"):
-    """Committed setup, hold and width tables of the cell at the corner, and its output loads (pF)."""
+    """Committed setup, hold and width tables of the cell at the corner, and its output loads (pF).
+
+    A table written on other axes than the grid's is taken as absent.
+    """
     path = Path(folder) / f"sidelatch__{corner.name}.lib"
     result = Committed(path, corner.name, {}, {}, {})
     if not path.is_file():
@@ -192,26 +222,26 @@ def committed(cell, corner, folder=ROOT / "lib"):
     if group is None:
         return result
 
-    slews = len(grid.CONSTRAINT_SLEWS)
-    loads = len(grid.CONSTRAINT_LOAD_INDICES)
     for item in cell.constraints:
         pin = named(group, "pin", item.pin, where)
-        for kind in ("setup", "hold"):
+        for kind in grid.CONSTRAINT_KINDS:
+            related, constrained, indices = grid.AXES[kind]
             timing_type = f"{kind}_{item.edge}"
             timing = None if pin is None else timings(pin, f"{where} pin {item.pin}", related_pin=item.related,
                                                       related_output_pin=item.output, timing_type=timing_type)
             for edge in EDGES:
                 rows = None if timing is None else table_rows(
-                    timing, f"{edge}_constraint", slews * slews, loads, f"{where} pin {item.pin} {timing_type}")
+                    timing, f"{edge}_constraint", (related, constrained), len(indices),
+                    f"{where} pin {item.pin} {timing_type}")
                 if rows is not None:
-                    result.constraints[(item.pin, item.related, item.output, timing_type, edge)] = \
-                        [[rows[g * slews + d] for d in range(slews)] for g in range(slews)]
+                    result.constraints[(item.pin, item.related, item.output, timing_type, edge)] = rows
+    related, _, indices = grid.AXES["width"]
     for item in cell.widths:
         pin = named(group, "pin", item.pin, where)
         timing = None if pin is None else timings(pin, f"{where} pin {item.pin}", related_output_pin=item.output,
                                                   timing_type="min_pulse_width")
         for kind, table in (("high", "rise_constraint"), ("low", "fall_constraint")):
-            rows = None if timing is None else table_rows(timing, table, slews, loads,
+            rows = None if timing is None else table_rows(timing, table, (related,), len(indices),
                                                           f"{where} pin {item.pin} min_pulse_width")
             if rows is not None:
                 result.widths[(item.pin, item.output, kind)] = rows
@@ -227,17 +257,18 @@ def committed(cell, corner, folder=ROOT / "lib"):
 
 
 def constraint_centre(tables, item, kind, edge, g, d, l):
-    """Committed setup or hold at the point, as a smallest passing offset (ns)."""
+    """Committed setup or hold at the point as a smallest passing offset (ns), and whether
+    it is committed."""
     table = tables.constraints.get((item.pin, item.related, item.output, f"{kind}_{item.edge}", edge))
     if table is None:
-        return DEFAULT_SETUP if kind == "setup" else DEFAULT_HOLD
+        return (DEFAULT_SETUP if kind == "setup" else DEFAULT_HOLD), False
     value = table[g][d][l]
-    return value - HOLD_MARGIN if kind == "hold" else value
+    return (value - HOLD_MARGIN if kind == "hold" else value), True
 
 
 def width_centre(tables, item, kind, g, l):
     table = tables.widths.get((item.pin, item.output, kind))
-    return DEFAULT_WIDTH if table is None else table[g][l]
+    return (DEFAULT_WIDTH, False) if table is None else (table[g][l], True)
 
 
 def load_centre(tables, rule, drive):
@@ -369,7 +400,10 @@ def waveforms(segments, pins):
 
 @dataclass(frozen=True)
 class Job:
-    """Searches of one table point, run in lock step, one transient a step."""
+    """Searches of one table point, run in lock step, one transient a step.
+
+    committed names the searches whose centre is a committed limit, to be confirmed.
+    """
     family:    str
     item:      object
     point:     str
@@ -378,6 +412,7 @@ class Job:
     data_slew: float
     load:      float
     centres:   tuple
+    committed: tuple = ()
 
 
 @dataclass(frozen=True)
@@ -453,32 +488,51 @@ def check_corner(cell, corner, tables):
         raise CharacterizationError(f"{cell.name}: committed tables of {tables.corner} given for {corner.name}")
 
 
-def constraint_jobs(item, g, points, tables):
-    slews = grid.CONSTRAINT_SLEWS
+def point_job(family, item, point, indices, gate_slew, data_slew, load, centres):
+    """Job of one point from (search, (centre, committed)) pairs."""
+    return Job(family, item, point, indices, gate_slew, data_slew, load,
+               tuple((name, centre) for name, (centre, _) in centres),
+               tuple(name for name, (_, known) in centres if known))
+
+
+def constraint_jobs(item, kind, table_loads, tables):
+    """Setup or hold searches of every point of the kind's tables, the GATE slew outermost."""
+    related, constrained, loads = grid.table_axes(kind, table_loads)
     jobs = []
-    for d in range(len(slews)):
-        for l, load in enumerate(points):
-            centres = tuple((f"{kind}_{edge}", constraint_centre(tables, item, kind, edge, g, d, l))
-                            for kind in ("setup", "hold") for edge in EDGES)
-            jobs.append(Job("constraint", item, f"g{g}.d{d}.l{l}", (g, d, l), slews[g], slews[d], load, centres))
+    for g, gate_slew in enumerate(related):
+        for d, data_slew in enumerate(constrained):
+            for l, load in enumerate(loads):
+                centres = [(f"{kind}_{edge}", constraint_centre(tables, item, kind, edge, g, d, l)) for edge in EDGES]
+                jobs.append(point_job("constraint", item, f"g{g}.d{d}.l{l}", (g, d, l), gate_slew, data_slew, load,
+                                      centres))
     return tuple(jobs)
 
 
-def width_jobs(item, points, tables):
-    slews = grid.CONSTRAINT_SLEWS
+def width_jobs(item, table_loads, tables):
+    slews, loads = grid.table_axes("width", table_loads)
     jobs = []
-    for g in range(len(slews)):
-        for l, load in enumerate(points):
-            centres = tuple((f"{kind}_{stored}", width_centre(tables, item, kind, g, l))
-                            for kind in WIDTH_KINDS for stored in STORED)
-            jobs.append(Job("width", item, f"g{g}.l{l}", (g, l), slews[g], grid.NOMINAL_SLEW, load, centres))
+    for g, slew in enumerate(slews):
+        for l, load in enumerate(loads):
+            centres = [(kind, width_centre(tables, item, kind, g, l)) for kind in WIDTH_KINDS]
+            jobs.append(point_job("width", item, f"g{g}.l{l}", (g, l), slew, grid.NOMINAL_SLEW, load, centres))
     return tuple(jobs)
+
+
+def parts(count):
+    """Sessions that share count points, at most SESSION_POINTS each."""
+    return max(1, math.ceil(count / SESSION_POINTS))
+
+
+def split(jobs):
+    """Jobs in consecutive runs of nearly equal length, one run a session."""
+    count = parts(len(jobs))
+    return [jobs[index * len(jobs) // count:(index + 1) * len(jobs) // count] for index in range(count)]
 
 
 def sessions(cell, corner, netlist, loads, committed):
-    """Setup and hold sessions by GATE slew, then the width session, at the table loads (pF)."""
+    """Setup, hold and width sessions at the table loads (pF), each of consecutive points."""
     check_corner(cell, corner, committed)
-    points = grid.constraint_loads(tuple(loads))
+    loads = tuple(loads)
     found = []
     for item in cell.constraints:
         if item.edge != "falling":
@@ -487,31 +541,35 @@ def sessions(cell, corner, netlist, loads, committed):
         pins = latch_pins(cell, item.related, item.output)
         if pins.data != item.pin:
             raise CharacterizationError(f"{cell.name}: constraint of {item.pin}, which is not the latch data")
-        for g in range(len(grid.CONSTRAINT_SLEWS)):
-            group = constraint_group(item, g)
-            found.append(ConstraintSession(cell.name, corner.name, group, deck(cell, corner, netlist, group, pins),
-                                           corner.supply, cell.drive, pins,
-                                           constraint_jobs(item, g, points, committed)))
+        for kind in grid.CONSTRAINT_KINDS:
+            for index, jobs in enumerate(split(constraint_jobs(item, kind, loads, committed))):
+                group = constraint_group(item, kind, index)
+                found.append(ConstraintSession(cell.name, corner.name, group,
+                                               deck(cell, corner, netlist, group, pins),
+                                               corner.supply, cell.drive, pins, jobs))
     for item in cell.widths:
         pins = latch_pins(cell, item.pin, item.output)
-        group = width_group(item)
-        found.append(ConstraintSession(cell.name, corner.name, group, deck(cell, corner, netlist, group, pins),
-                                       corner.supply, cell.drive, pins, width_jobs(item, points, committed)))
+        for index, jobs in enumerate(split(width_jobs(item, loads, committed))):
+            group = width_group(item, index)
+            found.append(ConstraintSession(cell.name, corner.name, group, deck(cell, corner, netlist, group, pins),
+                                           corner.supply, cell.drive, pins, jobs))
     return found
 
 
-def constraint_group(item, g):
-    return f"{item.pin}-{item.related}.g{g}"
+def constraint_group(item, kind, index):
+    return f"{item.pin}-{item.related}.{kind}{index}"
 
 
-def width_group(item):
-    return f"{item.pin}.width"
+def width_group(item, index):
+    return f"{item.pin}.width{index}"
 
 
 def group_names(cell):
     """Names of the constraint sessions of a cell, in the order of sessions()."""
-    names = [constraint_group(item, g) for item in cell.constraints for g in range(len(grid.CONSTRAINT_SLEWS))]
-    return names + [width_group(item) for item in cell.widths]
+    names = [constraint_group(item, kind, index) for item in cell.constraints for kind in grid.CONSTRAINT_KINDS
+             for index in range(parts(math.prod(grid.table_shape(kind))))]
+    return names + [width_group(item, index) for item in cell.widths
+                    for index in range(parts(math.prod(grid.table_shape("width"))))]
 
 
 def rule_group(cell):
@@ -539,29 +597,32 @@ def rule_session(cell, corner, netlist, committed):
 # -----------------------------------------------------------------------------
 
 def searches(session, job):
-    """Searches of one point, each bracketed from its committed value."""
+    """Searches of one point: a committed limit is confirmed, any other centre bracketed."""
     found = []
     for name, centre in job.centres:
+        confirm = name in job.committed
         if job.family == "rule":
             found.append(search.Search(name, centre, False, grid.RULE_RESOLUTION, HALF_STEPS * grid.RULE_RESOLUTION,
                                        least=grid.LEAST_LOAD + grid.RULE_RESOLUTION,
                                        most=grid.rule_most(session.drive), bounded=True))
         elif job.family == "width":
             found.append(search.Search(name, centre, True, grid.RESOLUTION, HALF_STEPS * grid.RESOLUTION,
-                                       least=LEAST_WIDTH))
+                                       least=LEAST_WIDTH, confirm=confirm))
         else:
-            found.append(search.Search(name, centre, True, grid.RESOLUTION, HALF_STEPS * grid.RESOLUTION))
+            found.append(search.Search(name, centre, True, grid.RESOLUTION, HALF_STEPS * grid.RESOLUTION,
+                                       confirm=confirm))
     return found
 
 
-def layout(session, job, values, long_edges=()):
-    """Segments of one transient: long-offset edges first, then one segment per search value."""
+def layout(session, job, values, long_edges=(), start=0.0):
+    """Segments of one transient from start (ns): long-offset edges first, then one segment
+    per search value."""
     pins = session.pins
     load = values[RULE_SEARCH] if job.family == "rule" else job.load
     wait = settle(load, session.drive)
     data_span = grid.ramp_time(job.data_slew)
     gate_span = grid.ramp_time(job.gate_slew)
-    segments, start = [], 0.0
+    segments = []
 
     def add(segment):
         nonlocal start
@@ -581,9 +642,11 @@ def layout(session, job, values, long_edges=()):
         if kind in ("setup", "hold"):
             add(edge_segment(pins, name, start, wait, tail, values[name], data_span, gate_span, kind == "hold"))
         elif kind == "high":
-            add(high_segment(pins, name, start, wait, int(tail), values[name], data_span, gate_span))
+            for stored in STORED:
+                add(high_segment(pins, f"high_{stored}", start, wait, stored, values[name], data_span, gate_span))
         elif kind == "low":
-            add(low_segment(pins, name, start, wait, int(tail), values[name], data_span, gate_span))
+            for stored in STORED:
+                add(low_segment(pins, f"low_{stored}", start, wait, stored, values[name], data_span, gate_span))
         else:
             for stored in STORED:
                 add(high_segment(pins, f"high_{stored}", start, wait, stored, job.item.width,
@@ -631,9 +694,8 @@ def measure_lines(session, job, segment):
                       f"let {name} = {vector}_cross - {seconds(origin)}"]
         else:
             extreme = "max" if old == 0 else "min"
-            begin, until = ((segment.marks["gate"], segment.end) if segment.name.startswith("hold")
-                            else (segment.first, segment.marks["rise"]))
-            lines.append(f"meas tran {name} {extreme} {output} from={seconds(begin)} to={seconds(until)}")
+            until = segment.end if segment.name.startswith("hold") else segment.marks["rise"]
+            lines.append(f"meas tran {name} {extreme} {output} from={seconds(segment.first)} to={seconds(until)}")
         echo(quantity)
     return lines
 
@@ -719,6 +781,10 @@ def outcomes(session, job, segments, printed, delays):
             ends[int(tail)] = end
     if job.family == "rule":
         return {RULE_SEARCH: rule_passes(ends, supply)}
+    if job.family == "width":
+        # a width stores when it stores both values
+        return {name: all(passed[f"{name}_{stored}"] for stored in STORED) for name, _ in job.centres
+                if f"{name}_{STORED[0]}" in passed}
     return passed
 
 
@@ -736,7 +802,7 @@ def entries(session, job, found):
                            "value": round(value, 6), "steps": current.steps})
         elif job.family == "width":
             g, l = job.indices
-            result.append({"kind": kind, "pin": item.pin, "output": item.output, "stored": int(tail),
+            result.append({"kind": kind, "pin": item.pin, "output": item.output,
                            "g": g, "l": l, "value": round(current.result, 6), "steps": current.steps})
         else:
             result.append({"output": item.output, "pin": item.pin, "width": item.width, "corner": session.corner,
@@ -752,13 +818,21 @@ def search_point(session, job, simulate):
 
     def step(values):
         wanted = ()
-        if not delays and job.family == "constraint":
+        if not delays and any(name.startswith("setup") for name, _ in job.centres):
             wanted = tuple(f"long_{edge}" for edge in EDGES)
         elif not delays and job.family == "width":
             wanted = tuple(f"longlow_{stored}" for stored in STORED)
-        segments, load = layout(session, job, values, wanted)
-        points, intervals = points_and_intervals(session, job, segments)
-        printed = simulate(step_lines(session, job, segments, load), points, intervals)
+        try:
+            segments, load = layout(session, job, values, wanted)
+            points, intervals = points_and_intervals(session, job, segments)
+            printed = simulate(step_lines(session, job, segments, load), points, intervals)
+        except ngspice.TimestepError:
+            # ngspice can stop at a PWL corner that falls a hair after one of its time points
+            # (seen at the end of a 1.5 ns GATE ramp that turns back); the same step 1 fs
+            # later runs through.
+            segments, load = layout(session, job, values, wanted, start=NUDGE)
+            points, intervals = points_and_intervals(session, job, segments)
+            printed = simulate(step_lines(session, job, segments, load), points, intervals)
         delays.update(long_delays(session, job, segments, printed))
         return outcomes(session, job, segments, printed, delays)
 

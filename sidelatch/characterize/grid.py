@@ -18,11 +18,16 @@ DELAY_THRESHOLD = 0.5
 SLEW_LOW        = 0.2
 SLEW_HIGH       = 0.8
 
-# Constraint tables: slews of the related and of the constrained pin (ns), the
-# table loads taken for the load axis, and the search step (ns).
-CONSTRAINT_SLEWS        = (0.01, 0.2, 1.5)
-CONSTRAINT_LOAD_INDICES = (0, 3, 6)
-RESOLUTION              = 0.001
+# Axes of the setup, hold and width tables, each placed where its curve bends:
+# slews of the related pin and of the constrained pin (ns, none for a width) and
+# the indices of the table loads taken for the load axis; and the search step (ns).
+CONSTRAINT_KINDS = ("setup", "hold")
+AXES = {
+    "setup": ((0.01, 0.3, 1.5), (0.01, 0.06, 0.15, 0.3, 0.45, 0.6, 0.8, 1.1, 1.5), (0, 4, 5, 6)),
+    "hold":  ((0.01, 0.06, 0.1, 0.15, 0.2, 0.3, 0.45, 0.6, 0.8, 1.1, 1.5), (0.01, 0.45, 1.5), (0, 6)),
+    "width": ((0.01, 0.2, 0.45, 0.8, 1.5), (), (0, 6)),
+}
+RESOLUTION = 0.001
 
 # Load rule of an output driven from inside a storage loop: the high width of the
 # enable that must still store both values at the typical corner (ns), the
@@ -64,11 +69,22 @@ def rule_most(drive):
     return round(RULE_MOST_PER_UNIT * drive, 6)
 
 
-def constraint_loads(table_loads):
-    """Loads of the constraint tables: the smallest, a middle and the largest table load."""
+def table_axes(kind, table_loads):
+    """Index values of the setup, hold or width tables at the table loads: related slews,
+    constrained slews (not for a width) and loads."""
+    if kind not in AXES:
+        raise GridError(f"no axes of {kind!r} tables")
     if len(table_loads) != len(LOADS_PER_UNIT) + 1:
         raise GridError(f"{len(table_loads)} table loads, not {len(LOADS_PER_UNIT) + 1}")
-    return tuple(table_loads[index] for index in CONSTRAINT_LOAD_INDICES)
+    related, constrained, indices = AXES[kind]
+    loads = tuple(table_loads[index] for index in indices)
+    return (related, constrained, loads) if constrained else (related, loads)
+
+
+def table_shape(kind):
+    """Number of points on each axis of the setup, hold or width tables."""
+    related, constrained, indices = AXES[kind]
+    return tuple(len(axis) for axis in (related, constrained, indices) if axis)
 
 
 def nominal_load(drive):

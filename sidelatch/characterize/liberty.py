@@ -27,10 +27,10 @@ RESULT_KEYS = ("cell", "corner", "process", "vdd", "temperature", "slews", "load
 # keys of the constraint tables and of the load rule
 RULE_KEYS        = ("output", "pin", "width", "corner", "limit", "most")
 AXIS_KEYS        = ("related_slews", "constrained_slews", "loads")
+WIDTH_AXIS_KEYS  = ("related_slews", "loads")
 CONSTRAINT_KEYS  = ("pin", "related", "output", "timing_type", "rise", "fall")
-CONSTRAINT_KINDS = ("setup", "hold")
+CONSTRAINT_KINDS = grid.CONSTRAINT_KINDS
 WIDTH_KEYS       = ("pin", "output", "high", "low")
-VALUE_KEYS       = ("high_by_value", "low_by_value")
 
 POWER  = ("VPWR", "VPB")
 GROUND = ("VGND", "VNB")
@@ -238,7 +238,7 @@ def read_result(path, description, corner):
         leakage.append((state.when, result.value(result.field(entries[found[0]], "power", key), f"{key}.power",
                                                  positive=True)))
 
-    axes, constraints, widths = read_constraints(result, description, loads)
+    axes, width_axes, constraints, widths = read_constraints(result, description, loads)
 
     # limits within the table axes and the load rule
     max_capacitance = {}
@@ -260,7 +260,7 @@ def read_result(path, description, corner):
 
     return {"slews": slews, "loads": loads, "arcs": arcs, "hidden": hidden, "capacitance": capacitance,
             "leakage": leakage, "max_capacitance": max_capacitance, "max_transition": max_transition,
-            "constraint_axes": axes, "constraints": constraints, "widths": widths}
+            "constraint_axes": axes, "width_axes": width_axes, "constraints": constraints, "widths": widths}
 
 
 def absent(result, description, key, what):
@@ -300,24 +300,21 @@ def matched(result, key, entries, wanted, fields, name):
 
 
 def read_constraints(result, description, loads):
-    """Constraint axes, setup and hold tables [g][d][l], and width tables [g][l]."""
+    """Constraint axes by kind, width axes, setup and hold tables [g][d][l], and width tables [g][l]."""
     data = result.data
-    if not description.constraints and not description.widths:
-        for key, what in (("constraint_axes", "constraint tables"), ("constraints", "constraints"),
-                          ("widths", "widths")):
-            absent(result, description, key, what)
-        return None, [], []
+    axes, width_axes, constraints, widths = None, None, [], []
 
-    entry = result.keys(result.field(data, "constraint_axes", ""), "constraint_axes", AXIS_KEYS)
-    axes = (result.axis("related_slews", grid.CONSTRAINT_SLEWS, entry, "constraint_axes"),
-            result.axis("constrained_slews", grid.CONSTRAINT_SLEWS, entry, "constraint_axes"),
-            result.axis("loads", grid.constraint_loads(loads), entry, "constraint_axes"))
-    shape = tuple(len(axis) for axis in axes)
-
-    constraints = []
     if not description.constraints:
-        absent(result, description, "constraints", "constraints")
+        for key, what in (("constraint_axes", "constraint tables"), ("constraints", "constraints")):
+            absent(result, description, key, what)
     else:
+        by_kind = result.keys(result.field(data, "constraint_axes", ""), "constraint_axes", CONSTRAINT_KINDS)
+        axes = {}
+        for kind in CONSTRAINT_KINDS:
+            where = f"constraint_axes.{kind}"
+            entry = result.keys(result.field(by_kind, kind, "constraint_axes"), where, AXIS_KEYS)
+            axes[kind] = tuple(result.axis(key, expected, entry, where)
+                               for key, expected in zip(AXIS_KEYS, grid.table_axes(kind, loads)))
         entries = result.field(data, "constraints", "")
         count = len(CONSTRAINT_KINDS) * len(description.constraints)
         if not isinstance(entries, list) or len(entries) != count:
@@ -331,13 +328,18 @@ def read_constraints(result, description, loads):
                                 f"{constraint.pin}-{constraint.related} {timing_type}")
                 key = f"constraints[{index}]"
                 found = result.keys(entries[index], key, CONSTRAINT_KEYS)
+                shape = tuple(len(axis) for axis in axes[kind])
                 tables = {edge: result.cube(found[edge], f"{key}.{edge}", shape) for edge in ("rise", "fall")}
                 constraints.append((constraint, timing_type, tables))
 
-    widths = []
     if not description.widths:
-        absent(result, description, "widths", "widths")
+        for key, what in (("width_axes", "width tables"), ("widths", "widths")):
+            absent(result, description, key, what)
     else:
+        entry = result.keys(result.field(data, "width_axes", ""), "width_axes", WIDTH_AXIS_KEYS)
+        width_axes = tuple(result.axis(key, expected, entry, "width_axes")
+                           for key, expected in zip(WIDTH_AXIS_KEYS, grid.table_axes("width", loads)))
+        shape = tuple(len(axis) for axis in width_axes)
         entries = result.field(data, "widths", "")
         if not isinstance(entries, list) or len(entries) != len(description.widths):
             size = len(entries) if isinstance(entries, list) else "no"
@@ -346,16 +348,11 @@ def read_constraints(result, description, loads):
             index = matched(result, "widths", entries, (item.pin, item.output), WIDTH_KEYS[:2],
                             f"pin {item.pin} with output {item.output}")
             key = f"widths[{index}]"
-            found = result.keys(entries[index], key, WIDTH_KEYS, VALUE_KEYS)
-            tables = {name: result.table(found[name], f"{key}.{name}", shape[0], shape[2], positive=True)
+            found = result.keys(entries[index], key, WIDTH_KEYS)
+            tables = {name: result.table(found[name], f"{key}.{name}", *shape, positive=True)
                       for name in ("high", "low")}
-            for name in VALUE_KEYS:
-                if name in found:
-                    stored = result.keys(found[name], f"{key}.{name}", ("1", "0"))
-                    for value in ("1", "0"):
-                        result.table(stored[value], f"{key}.{name}.{value}", shape[0], shape[2], positive=True)
             widths.append((item, tables))
-    return axes, constraints, widths
+    return axes, width_axes, constraints, widths
 
 
 # -----------------------------------------------------------------------------
@@ -392,8 +389,8 @@ def power_template(cell):
     return f"power_template_{cell}"
 
 
-def constraint_template(cell):
-    return f"constraint_template_{cell}"
+def constraint_template(cell, kind):
+    return f"{kind}_template_{cell}"
 
 
 def width_template(cell):
@@ -472,15 +469,13 @@ def templates(described):
                             variables(("input_net_transition", "total_output_net_capacitance")) + indices(axes)))
         groups.append(Group("power_lut_template", [quoted(power_template(name))],
                             variables(("input_transition_time", "total_output_net_capacitance")) + indices(axes)))
-        if tables["constraint_axes"] is None:
-            continue
-        related, constrained, loads = tables["constraint_axes"]
         if tables["constraints"]:
-            groups.append(Group("lu_table_template", [quoted(constraint_template(name))],
-                                variables(CONSTRAINT_VARIABLES) + indices((related, constrained, loads))))
+            for kind in CONSTRAINT_KINDS:
+                groups.append(Group("lu_table_template", [quoted(constraint_template(name, kind))],
+                                    variables(CONSTRAINT_VARIABLES) + indices(tables["constraint_axes"][kind])))
         if tables["widths"]:
             groups.append(Group("lu_table_template", [quoted(width_template(name))],
-                                variables(WIDTH_VARIABLES) + indices((related, loads))))
+                                variables(WIDTH_VARIABLES) + indices(tables["width_axes"])))
     groups.append(Group("power_lut_template", [quoted(HIDDEN_TEMPLATE)], [
         Attribute("variable_1", quoted("input_transition_time")),
         Attribute("index_1",    [row(grid.SLEWS)])]))
@@ -507,10 +502,7 @@ def constraint_table(kind, template, axes, values):
 
 def constraint_timings(description, tables, pin):
     """Setup, hold and width timing groups of an input pin."""
-    if tables["constraint_axes"] is None:
-        return []
     name = description.name
-    related, constrained, loads = tables["constraint_axes"]
     timings = []
     for constraint, timing_type, values in tables["constraints"]:
         if constraint.pin != pin:
@@ -519,8 +511,9 @@ def constraint_timings(description, tables, pin):
             Attribute("related_pin",        quoted(constraint.related)),
             Attribute("related_output_pin", quoted(constraint.output)),
             Attribute("timing_type",        quoted(timing_type))])
-        timing.groups = [constraint_table(f"{edge}_constraint", constraint_template(name),
-                                          (related, constrained, loads), values[edge]) for edge in ("rise", "fall")]
+        kind = timing_type.partition("_")[0]
+        timing.groups = [constraint_table(f"{edge}_constraint", constraint_template(name, kind),
+                                          tables["constraint_axes"][kind], values[edge]) for edge in ("rise", "fall")]
         timings.append(timing)
     for width, values in tables["widths"]:
         if width.pin != pin:
@@ -529,8 +522,8 @@ def constraint_timings(description, tables, pin):
             Attribute("related_pin",        quoted(width.pin)),
             Attribute("related_output_pin", quoted(width.output)),
             Attribute("timing_type",        quoted("min_pulse_width"))])
-        timing.groups = [constraint_table("rise_constraint", width_template(name), (related, loads), values["high"]),
-                         constraint_table("fall_constraint", width_template(name), (related, loads), values["low"])]
+        timing.groups = [constraint_table("rise_constraint", width_template(name), tables["width_axes"], values["high"]),
+                         constraint_table("fall_constraint", width_template(name), tables["width_axes"], values["low"])]
         timings.append(timing)
     return timings
 

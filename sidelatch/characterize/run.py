@@ -30,7 +30,6 @@ HIDDEN_TABLES = ("rise_energy", "fall_energy")
 SLEW_TABLES   = ("rise_transition", "fall_transition")
 LIMIT_DIGITS  = 6
 EDGES         = ("rise", "fall")
-STORED        = (1, 0)
 WIDTH_KINDS   = ("high", "low")
 RULE_KEYS     = ("output", "pin", "width", "corner", "limit", "most")
 
@@ -317,10 +316,10 @@ def index_of(where, entry, key, count):
 
 
 def constraint_tables(cell, points):
-    """Setup and hold tables [related slew][constrained slew][load] of each rise and fall data edge."""
-    slews, loads = len(grid.CONSTRAINT_SLEWS), len(grid.CONSTRAINT_LOAD_INDICES)
+    """Setup and hold tables [related slew][constrained slew][load] of each rise and fall data edge,
+    each on the axes of its kind."""
     wanted = {(item.pin, item.related, item.output, f"{kind}_{item.edge}")
-              for item in cell.constraints for kind in ("setup", "hold")}
+              for item in cell.constraints for kind in grid.CONSTRAINT_KINDS}
     found = {}
     for entry in points:
         if not isinstance(entry, dict):
@@ -331,21 +330,23 @@ def constraint_tables(cell, points):
             raise CharacterizationError(f"{where} is not in the description")
         if entry.get("edge") not in EDGES:
             raise CharacterizationError(f"{where}: edge {entry.get('edge')!r}")
-        at = (index_of(where, entry, "g", slews), index_of(where, entry, "d", slews), index_of(where, entry, "l", loads))
+        shape = grid.table_shape(name[3].partition("_")[0])
+        at = tuple(index_of(where, entry, key, count) for key, count in zip("gdl", shape))
         key = (name, entry["edge"], at)
         if key in found:
             raise CharacterizationError(f"{where} at g{at[0]}.d{at[1]}.l{at[2]} is given twice")
         found[key] = finite(f"{where} at g{at[0]}.d{at[1]}.l{at[2]}", entry.get("value"))
     tables = []
     for item in cell.constraints:
-        for kind in ("setup", "hold"):
+        for kind in grid.CONSTRAINT_KINDS:
             name = (item.pin, item.related, item.output, f"{kind}_{item.edge}")
             entry = {"pin": item.pin, "related": item.related, "output": item.output, "timing_type": name[3]}
+            related, constrained, loads = grid.table_shape(kind)
             for edge in EDGES:
                 table = []
-                for g in range(slews):
+                for g in range(related):
                     table.append([])
-                    for d in range(slews):
+                    for d in range(constrained):
                         row = []
                         for l in range(loads):
                             if (name, edge, (g, d, l)) not in found:
@@ -358,30 +359,22 @@ def constraint_tables(cell, points):
     return tables
 
 
-def worst(tables):
-    """Entry by entry, the largest of tables of equal shape."""
-    first = tables[0]
-    return [[max(table[row][column] for table in tables) for column in range(len(first[row]))]
-            for row in range(len(first))]
-
-
 def width_tables(cell, points):
-    """High and low width tables [related slew][load], each the larger of storing 1 and storing 0."""
-    slews, loads = len(grid.CONSTRAINT_SLEWS), len(grid.CONSTRAINT_LOAD_INDICES)
+    """High and low width tables [related slew][load], each the least width that stores both values."""
+    slews, loads = grid.table_shape("width")
     wanted = {(item.pin, item.output) for item in cell.widths}
     found = {}
     for entry in points:
         if not isinstance(entry, dict):
             raise CharacterizationError(f"width point {entry!r} is not a mapping")
         name = (entry.get("pin"), entry.get("output"))
-        where = f"width {entry.get('kind')} of {name[0]} storing {entry.get('stored')!r}"
+        where = f"width {entry.get('kind')} of {name[0]}"
         if name not in wanted:
             raise CharacterizationError(f"{where} is not in the description")
-        if entry.get("kind") not in WIDTH_KINDS or entry.get("stored") not in STORED \
-                or isinstance(entry.get("stored"), bool):
-            raise CharacterizationError(f"{where}: kind or stored value unknown")
+        if entry.get("kind") not in WIDTH_KINDS:
+            raise CharacterizationError(f"{where}: kind unknown")
         at = (index_of(where, entry, "g", slews), index_of(where, entry, "l", loads))
-        key = (name, entry["kind"], entry["stored"], at)
+        key = (name, entry["kind"], at)
         if key in found:
             raise CharacterizationError(f"{where} at g{at[0]}.l{at[1]} is given twice")
         value = finite(f"{where} at g{at[0]}.l{at[1]}", entry.get("value"))
@@ -392,20 +385,15 @@ def width_tables(cell, points):
     for pin, output in [(item.pin, item.output) for item in cell.widths]:
         entry = {"pin": pin, "output": output}
         for kind in WIDTH_KINDS:
-            by_value = {}
-            for stored in STORED:
-                table = []
-                for g in range(slews):
-                    row = []
-                    for l in range(loads):
-                        if ((pin, output), kind, stored, (g, l)) not in found:
-                            raise CharacterizationError(f"width {kind} of {pin} storing {stored} has no value "
-                                                        f"at g{g}.l{l}")
-                        row.append(found[((pin, output), kind, stored, (g, l))])
-                    table.append(row)
-                by_value[str(stored)] = table
-            entry[kind] = worst(list(by_value.values()))
-            entry[f"{kind}_by_value"] = by_value
+            table = []
+            for g in range(slews):
+                row = []
+                for l in range(loads):
+                    if ((pin, output), kind, (g, l)) not in found:
+                        raise CharacterizationError(f"width {kind} of {pin} has no value at g{g}.l{l}")
+                    row.append(found[((pin, output), kind, (g, l))])
+                table.append(row)
+            entry[kind] = table
         tables.append(entry)
     return tables
 
@@ -496,10 +484,12 @@ def merge(cell, corner, netlist, outcomes, rule=None):
     timing = {}
     if rule is not None:
         timing["load_rule"] = rule
-    if cell.constraints or cell.widths:
-        timing["constraint_axes"] = {"related_slews":     list(grid.CONSTRAINT_SLEWS),
-                                     "constrained_slews": list(grid.CONSTRAINT_SLEWS),
-                                     "loads":             list(grid.constraint_loads(loads))}
+    if cell.constraints:
+        timing["constraint_axes"] = {kind: dict(zip(("related_slews", "constrained_slews", "loads"),
+                                                    map(list, grid.table_axes(kind, loads))))
+                                     for kind in grid.CONSTRAINT_KINDS}
+    if cell.widths:
+        timing["width_axes"] = dict(zip(("related_slews", "loads"), map(list, grid.table_axes("width", loads))))
     for key, described in (("constraint_points", cell.constraints), ("width_points", cell.widths)):
         if merged[key] and not described:
             raise CharacterizationError(f"{key.replace('_', ' ')} are given for a cell that has none")

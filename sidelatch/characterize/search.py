@@ -32,7 +32,11 @@ def outcome_word(passed):
 
 @dataclass
 class Search:
-    """Limit between passing and failing values, bracketed from a centre and bisected."""
+    """Limit between passing and failing values, bracketed from a centre and bisected.
+
+    With confirm, the first bracket is the centre and one resolution short of it, so a
+    limit that is still true is settled in two trials.
+    """
     name:         str
     centre:       float
     passes_above: bool
@@ -42,10 +46,11 @@ class Search:
     most:         float = math.inf
     bounded:      bool  = False
     widenings:    int   = WIDENINGS
+    confirm:      bool  = False
 
     def __post_init__(self):
-        if not isinstance(self.passes_above, bool) or not isinstance(self.bounded, bool):
-            raise SearchError(f"search {self.name}: passes_above and bounded must be booleans")
+        if not all(isinstance(flag, bool) for flag in (self.passes_above, self.bounded, self.confirm)):
+            raise SearchError(f"search {self.name}: passes_above, bounded and confirm must be booleans")
         if not math.isfinite(self.centre):
             raise SearchError(f"search {self.name}: centre {self.centre} is not finite")
         for label, value in (("resolution", self.resolution), ("half_width", self.half_width)):
@@ -60,8 +65,15 @@ class Search:
         self._margin   = self.resolution * TOLERANCE
         self._history  = []
         start          = min(max(self.centre, self.least), self.most)
-        self._low      = (max(self.least, self._round(start - self.half_width)), None)
-        self._high     = (min(self.most, self._round(start + self.half_width)), None)
+        if self.confirm:
+            short      = start - self.resolution if self.passes_above else start + self.resolution
+            low, high  = min(start, short), max(start, short)
+        else:
+            low, high  = start - self.half_width, start + self.half_width
+        self._low      = (max(self.least, self._round(low)), None)
+        self._high     = (min(self.most, self._round(high)), None)
+        if not self._low[0] < self._high[0]:
+            raise SearchError(f"search {self.name}: first bracket {self._low[0]:g} to {self._high[0]:g} is empty")
         self._role     = "low"
         self._planned  = self._low[0]
         self._given    = None

@@ -97,13 +97,17 @@ def trilinear(index_1, index_2, index_3, values, related, constrained, load):
     return multilinear(axes, values, (related, constrained, load))
 
 
-def table_value(library, timing, kind, where, point):
-    """Value of the one kind table of a timing group at point {template variable: value}."""
+def table_of(timing, kind, where):
+    """The one kind table of a timing group."""
     found = timing.get_groups(kind)
     if len(found) != 1:
         raise VerilogError(f"{where} has {len(found)} {kind} tables, not 1")
-    where = f"{where} {kind}"
-    table = found[0]
+    return found[0]
+
+
+def table_axes(library, table, variables, where):
+    """(variable, index values) of each axis of a table, from the table or else its template;
+    the variables must be those given, in any order."""
     name = text(table.args[0]) if table.args else None
     templates = [group for group in library.get_groups("lu_table_template") if group.args and text(group.args[0]) == name]
     if len(templates) != 1:
@@ -115,17 +119,28 @@ def table_value(library, timing, kind, where, point):
         variable = text(template.get(f"variable_{place}", ""))
         if not variable:
             break
-        if variable not in point:
+        if variable not in variables:
             raise VerilogError(f"{where}: template {name} variable_{place} is {variable}, "
-                               f"not one of {', '.join(point)}")
+                               f"not one of {', '.join(variables)}")
         key = f"index_{place}"
         source = table if key in table else template if key in template else None
         if source is None:
             raise VerilogError(f"{where} has no {key}")
-        axes.append((variable, source.get_array(key)[0].tolist()))
-    if sorted(variable for variable, _ in axes) != sorted(point):
+        try:
+            axes.append((variable, source.get_array(key)[0].tolist()))
+        except (ValueError, IndexError) as error:
+            raise VerilogError(f"{where} {key} is not a row of numbers: {error}") from None
+    if sorted(variable for variable, _ in axes) != sorted(variables):
         raise VerilogError(f"{where}: template {name} has variables {[variable for variable, _ in axes]}, "
-                           f"not {list(point)}")
+                           f"not {list(variables)}")
+    return axes
+
+
+def table_value(library, timing, kind, where, point):
+    """Value of the one kind table of a timing group at point {template variable: value}."""
+    table = table_of(timing, kind, where)
+    where = f"{where} {kind}"
+    axes = table_axes(library, table, list(point), where)
     if "values" not in table:
         raise VerilogError(f"{where} has no values")
 

@@ -13,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[4]
 sys.path.insert(0, str(ROOT))
 
-from sidelatch.characterize import cells, grid
+from sidelatch.characterize import cells, constraint, grid
 from sidelatch import corners
 
 OUT = ROOT / "tests" / "cases" / "characterize" / "liberty"
@@ -51,10 +51,9 @@ CONSTRAINTS = {
     ("hold_falling", "rise"):  (-0.024, 0.05, -0.13, -1.3, -0.2),
     ("hold_falling", "fall"):  (-0.018, 0.06, -0.11, -1.1, -0.1),
 }
-# widths = intrinsic + g * GATE slew + l * load + gl * GATE slew * load, and the lesser
-# of the two stored values the larger less an offset
-WIDTHS = {"high": ((0.121, 0.09, 2.4, 0.6), {"1": 0.0, "0": 0.003}),
-          "low":  ((0.104, 0.07, 0.9, 0.2), {"1": 0.002, "0": 0.0})}
+# widths = intrinsic + g * GATE slew + l * load + gl * GATE slew * load
+WIDTHS = {"high": (0.121, 0.09, 2.4, 0.6),
+          "low":  (0.104, 0.07, 0.9, 0.2)}
 
 
 def figure(coefficients, slew, load, scale):
@@ -62,42 +61,43 @@ def figure(coefficients, slew, load, scale):
     return round(scale * (intrinsic + share * slew + 0.05 * slew * slew + resistance * load), 7)
 
 
-def constraint(coefficients, related, constrained, load, scale):
+def figure_of(coefficients, related, constrained, load, scale):
     intrinsic, g, d, l, gl = coefficients
     return round(scale * (intrinsic + g * related + d * constrained + l * load + gl * related * load), 7)
 
 
-def width(coefficients, related, load, scale, less=0.0):
+def width(coefficients, related, load, scale):
     intrinsic, g, l, gl = coefficients
-    return round(scale * (intrinsic + g * related + l * load + gl * related * load) - less, 7)
+    return round(scale * (intrinsic + g * related + l * load + gl * related * load), 7)
 
 
 def constraint_keys(description, loads, scale):
-    """load_rule, constraint_axes, constraints and widths of a cell with a load rule."""
-    slews = grid.CONSTRAINT_SLEWS
-    axis = grid.constraint_loads(loads)
+    """load_rule, constraint and width axes, constraints and widths of a cell with a load rule."""
+    axes = {kind: grid.table_axes(kind, loads) for kind in grid.CONSTRAINT_KINDS}
+    slews, width_axis = grid.table_axes("width", loads)
     constraints = []
     for item in description.constraints:
-        for kind in ("setup", "hold"):
+        for kind in grid.CONSTRAINT_KINDS:
+            related, constrained, axis = axes[kind]
             timing_type = f"{kind}_{item.edge}"
             entry = {"pin": item.pin, "related": item.related, "output": item.output, "timing_type": timing_type}
             for edge in ("rise", "fall"):
                 model = CONSTRAINTS[timing_type, edge]
-                entry[edge] = [[[constraint(model, g, d, l, scale) for l in axis] for d in slews] for g in slews]
+                entry[edge] = [[[figure_of(model, g, d, l, scale) for l in axis] for d in constrained] for g in related]
             constraints.append(entry)
     widths = []
     for item in description.widths:
         entry = {"pin": item.pin, "output": item.output}
-        for kind, (model, offsets) in WIDTHS.items():
-            entry[kind] = [[width(model, g, l, scale) for l in axis] for g in slews]
-            entry[f"{kind}_by_value"] = {value: [[width(model, g, l, scale, less) for l in axis] for g in slews]
-                                         for value, less in offsets.items()}
+        for kind, model in WIDTHS.items():
+            entry[kind] = [[width(model, g, l, scale) for l in width_axis] for g in slews]
         widths.append(entry)
     rule = description.load_rule
     return {
         "load_rule": {"output": rule.output, "pin": rule.pin, "width": rule.width, "corner": corners.TYPICAL,
                       "limit": LIMIT, "most": grid.rule_most(description.drive)},
-        "constraint_axes": {"related_slews": list(slews), "constrained_slews": list(slews), "loads": list(axis)},
+        "constraint_axes": {kind: {"related_slews": list(related), "constrained_slews": list(constrained),
+                                   "loads": list(axis)} for kind, (related, constrained, axis) in axes.items()},
+        "width_axes": {"related_slews": list(slews), "loads": list(width_axis)},
         "constraints": constraints,
         "widths": widths,
     }
@@ -141,7 +141,7 @@ for corner in corners.corners().values():
         }
         if ruled:
             result.update(constraint_keys(description, loads, delay_scale))
-            groups = ("D-GATE.g0", "D-GATE.g1", "D-GATE.g2", "GATE.width")
+            groups = tuple(constraint.group_names(description))
             if corner.name == corners.TYPICAL:
                 groups = ("Q.load_rule",) + groups
             result["sessions"] += [{"group": group, "seconds": 40.0} for group in groups]

@@ -25,9 +25,9 @@ Run the project's tests and then the sign-off:
 
 On a fresh machine these two commands do all the set-up. `make` first installs the Python package and its dependencies with pip (`make install`), then extracts each cell with `signoff extract`, characterises the extracted netlists in ngspice and writes the Liberty and Verilog views. `make check` runs the tests and then `signoff run signoff/sidelatch.toml`.
 
-The characteriser starts each setup, hold and width search from the value in the committed Liberty of lib/ and widens the bracket where the value is not inside it, so a rebuild from an unchanged netlist gives the committed tables again.
+The characteriser starts each setup, hold and width search from the value in the committed Liberty of lib/ (section 5), so a rebuild from an unchanged netlist gives the committed tables again.
 
-`make update` copies the views built under build/ over the committed ones. `make study-clock-buffer` runs the clock buffer effort study and rewrites doc/studies/clock_buffer_effort.rst, and `make study-pulse-width` runs the pulse-width study of si_dlxtp_1 and rewrites doc/studies/pulse_width.rst.
+`make update` copies the views built under build/ over the committed ones. `make study-clock-buffer` runs the clock buffer effort study and rewrites doc/studies/clock_buffer_effort.rst, `make study-pulse-width` runs the pulse-width study of si_dlxtp_1 and rewrites doc/studies/pulse_width.rst, and `make study-constraint-interpolation` runs the constraint midpoint study and rewrites doc/studies/constraint_interpolation.rst.
 
 ## 3. Tools
 
@@ -60,7 +60,17 @@ The project needs these tools on PATH, with the SKY130 kit in $PDK_ROOT (sky130A
 
 The Liberty of each corner holds delay, slew and energy tables at 7 input slews by 7 loads, pin capacitance and leakage. Delay and slew run from input 50% to output 50%, and from 20% to 80% of the supply, as in the hs Liberty.
 
-si_dlxtp_1 also carries setup_falling and hold_falling of D against the falling edge of GATE, and a min_pulse_width group of GATE, each at 3 GATE slews, 3 D slews (widths: GATE slews only) and 3 loads on Q (related_output_pin Q), so that static timing applies them at the load of the net. Setup is the D-to-GATE offset at which the D-to-Q delay has grown 5% over its long-offset value; hold is the earliest D change after GATE falls that leaves the stored value and Q unmoved past 50%, plus 2 ps. A high GATE pulse counts when it stores both values; a low pulse counts when D, moving in its middle, reaches Q no sooner than 2 ps before the GATE-to-Q delay of a long low pulse. The largest table load of Q and its max_capacitance are the largest load at which a 250 ps GATE high pulse stores both values at tt_025C_1v80, at most 150 fF per unit of drive. The Verilog models take their delays and timing checks from the typical Liberty at 100 ps and 5 fF per unit of drive; a negative hold is written with $setuphold.
+si_dlxtp_1 also carries setup_falling and hold_falling of D against the falling edge of GATE, and a min_pulse_width group of GATE, each with the load on Q as an axis (related_output_pin Q), so that static timing applies them at the load of the net. Each kind of table has its own axes, listed in the table below, with points placed where its curve bends, so that static timing's linear interpolation between points errs on the safe side or is optimistic by at most 3 ps or 3% (setup and widths) or by the 2 ps hold margin (hold). The loads are taken from the seven table loads of Q.
+
+| Table | GATE slews (ns) | D slews (ns) | Loads on Q |
+|---|---|---|---|
+| setup_falling | 0.01, 0.3, 1.5 | 0.01, 0.06, 0.15, 0.3, 0.45, 0.6, 0.8, 1.1, 1.5 | 1st, 5th, 6th and 7th |
+| hold_falling | 0.01, 0.06, 0.1, 0.15, 0.2, 0.3, 0.45, 0.6, 0.8, 1.1, 1.5 | 0.01, 0.45, 1.5 | 1st and 7th |
+| min_pulse_width | 0.01, 0.2, 0.45, 0.8, 1.5 | (D at 0.1) | 1st and 7th |
+
+Setup is the D-to-GATE offset at which the D-to-Q delay has grown 5% over its long-offset value. Hold is the earliest D change after GATE falls that keeps the stored value and leaves Q within 10% of supply of its rail at every time, plus 2 ps. A high GATE pulse counts when it stores both values; a low pulse counts when D, moving in its middle, reaches Q no sooner than 2 ps before the GATE-to-Q delay of a long low pulse, storing either value. The largest table load of Q and its max_capacitance are the largest load at which a 250 ps GATE high pulse stores both values at tt_025C_1v80, at most 150 fF per unit of drive. The Verilog models take their delays and timing checks from the typical Liberty at 100 ps and 5 fF per unit of drive; a negative hold is written with $setuphold.
+
+Where the committed Liberty holds a table on the same axes, the characteriser confirms each committed setup, hold and width in two transients (the cell passes at the committed value and fails 1 ps short of it) and searches again, from the committed value, only where the confirmation fails. `make study-constraint-interpolation` simulates every constraint at the midpoint of each cell edge and at each cell centre of its table, at both corners, and writes doc/studies/constraint_interpolation.rst. It runs outside CI, because its searches have no committed value to start from.
 
 ## 6. Layout
 
