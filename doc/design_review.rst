@@ -485,8 +485,8 @@ now.
        where their curves bend (README section 5): setup on 3 GATE slews,
        9 D slews and 4 loads, hold on 11 GATE slews, 3 D slews and 2 loads,
        widths on 5 GATE slews and 2 loads. No grid value is moved. The
-       characteriser confirms each committed limit in two transients and
-       searches only where that fails.
+       characteriser confirms each committed limit in two transients, each
+       value in a transient of its own, and searches only where that fails.
      - The midpoint study (make study-constraint-interpolation,
        doc/studies/constraint_interpolation.rst) simulates every edge
        midpoint and cell centre at both corners, and

@@ -543,6 +543,71 @@ def test_searches_from_their_committed_values_find_them_again(monkeypatch, kind)
     assert all(entry["steps"] == 2 for entry in second)
 
 
+def recording(model):
+    """A simulator that keeps the commands of each transient by the segments it holds."""
+    sent = {}
+
+    def simulate(commands, points, intervals):
+        printed = model(commands, points, intervals)
+        names = tuple(segment.name for segment in model.segments)
+        values = tuple(sorted({line for line in commands if line.startswith("alter @v")}))
+        sent.setdefault((names, values), commands)
+        return printed
+
+    return simulate, sent
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold", "width"])
+def test_confirmation_repeats_the_transients_that_found_the_limit(monkeypatch, kind):
+    limits = {"setup_rise": 0.1234, "setup_fall": -0.0171, "hold_rise": -0.0456, "hold_fall": 0.3205,
+              "high_1": 0.1234, "high_0": 0.1456, "low_1": 0.0321, "low_0": 0.0654}
+    point = "g1.l0" if kind == "width" else "g1.d1.l0"
+    session, job = session_of(kind, point)
+    model = ModelLatch(monkeypatch, limits)
+    simulate, first = recording(model)
+    found = constraint.search_point(session, job, simulate)
+    # one search value a transient, the long-offset references apart
+    assert all(len({name.rstrip("_01") for name in names}) == 1 for names, _ in first if "long" not in names[0])
+    confirmed = replace(job, centres=tuple((item.name, item.result) for item in found),
+                        committed=tuple(item.name for item in found))
+    simulate, again = recording(model)
+    second = constraint.search_point(session, confirmed, simulate)
+    assert [item.result for item in second] == [item.result for item in found]
+    assert all(item.steps == 2 for item in second)
+    assert set(again) <= set(first)
+    assert all(again[key] == first[key] for key in again)
+
+
+def test_points_of_one_d_slew_and_load_share_their_long_offset_delays(monkeypatch):
+    limits = {"setup_rise": 0.1234, "setup_fall": -0.0171}
+    found = sessions()
+    model = ModelLatch(monkeypatch, limits)
+    known = {}
+    for g in (0, 1):
+        session, job = session_of("setup", f"g{g}.d1.l0", found)
+        constraint.search_point(session, job, model, known)
+    session, job = session_of("setup", "g0.d2.l0", found)
+    constraint.search_point(session, job, model, known)
+    longs = [names for names in model.steps if names[0].startswith("long")]
+    assert longs == [["long_rise", "long_fall"]] * 2
+    assert len(known) == 2
+
+
+def test_width_points_of_other_gate_slews_keep_their_own_delays(monkeypatch):
+    model = ModelLatch(monkeypatch, {"high_1": 0.1234, "high_0": 0.1456, "low_1": 0.0321, "low_0": 0.0654})
+    known = {}
+    for g in (0, 1):
+        session, job = session_of("width", f"g{g}.l0")
+        constraint.search_point(session, job, model, known)
+    assert [names for names in model.steps if names[0].startswith("long")] == [["longlow_1", "longlow_0"]] * 2
+
+
+def test_setup_points_run_with_the_gate_slew_innermost():
+    jobs = [job for session in sessions().values() if kind_of(session) == "setup" for job in session.jobs]
+    related = len(grid.AXES["setup"][0])
+    assert [job.point for job in jobs[:related + 1]] == [f"g{g}.d0.l0" for g in range(related)] + ["g0.d0.l1"]
+
+
 def test_moved_limit_is_searched_again(monkeypatch):
     limits = {"hold_rise": -0.0456, "hold_fall": 0.3205}
     session, job = session_of("hold", "g1.d1.l0")
@@ -568,7 +633,7 @@ def test_width_searches_of_a_modelled_latch_store_both_values(monkeypatch, high,
     model = ModelLatch(monkeypatch, limits)
     found = {search.name: search for search in constraint.search_point(session, job, model)}
     assert set(found) == {"high", "low"}
-    assert model.steps[0] == ["longlow_1", "longlow_0", "high_1", "high_0", "low_1", "low_0"]
+    assert model.steps[:3] == [["longlow_1", "longlow_0"], ["high_1", "high_0"], ["low_1", "low_0"]]
     assert all(not name.startswith("long") for names in model.steps[1:] for name in names)
     for name, pair in (("high", high), ("low", low)):
         assert found[name].result - grid.RESOLUTION < max(pair) <= found[name].result + 1e-9

@@ -35,13 +35,14 @@ DEFAULT_WIDTH         = 0.15
 DEFAULT_LOAD_PER_UNIT = 0.02
 
 # First bracket (steps either side of the centre), least width (ns), and the
-# steps that one point may take before its session stops.
-HALF_STEPS      = 4
-LEAST_WIDTH     = 0.001
-STEPS_PER_POINT = 40
+# transients that one point may take before its session stops.
+HALF_STEPS           = 4
+LEAST_WIDTH          = 0.001
+TRANSIENTS_PER_POINT = 100
 
-# Points of one session, so that sessions share the cores.
-SESSION_POINTS = 24
+# Points of one session, so that sessions share the cores without loading the
+# models too often.
+SESSION_POINTS = 60
 
 # Segment times (ns). Settling is sized on Q at ss_100C_1v60, where Q comes
 # within 0.5% of its rail 0.3 ns plus 27 ns per pF after a step of D. In a
@@ -400,7 +401,7 @@ def waveforms(segments, pins):
 
 @dataclass(frozen=True)
 class Job:
-    """Searches of one table point, run in lock step, one transient a step.
+    """Searches of one table point, run in lock step, each value in a transient of its own.
 
     committed names the searches whose centre is a committed limit, to be confirmed.
     """
@@ -496,12 +497,13 @@ def point_job(family, item, point, indices, gate_slew, data_slew, load, centres)
 
 
 def constraint_jobs(item, kind, table_loads, tables):
-    """Setup or hold searches of every point of the kind's tables, the GATE slew outermost."""
+    """Setup or hold searches of every point of the kind's tables, the GATE slew innermost, so
+    that the points of one D slew and load, which share their long-offset delay, follow."""
     related, constrained, loads = grid.table_axes(kind, table_loads)
     jobs = []
-    for g, gate_slew in enumerate(related):
-        for d, data_slew in enumerate(constrained):
-            for l, load in enumerate(loads):
+    for d, data_slew in enumerate(constrained):
+        for l, load in enumerate(loads):
+            for g, gate_slew in enumerate(related):
                 centres = [(f"{kind}_{edge}", constraint_centre(tables, item, kind, edge, g, d, l)) for edge in EDGES]
                 jobs.append(point_job("constraint", item, f"g{g}.d{d}.l{l}", (g, d, l), gate_slew, data_slew, load,
                                       centres))
@@ -811,30 +813,54 @@ def entries(session, job, found):
     return result
 
 
-def search_point(session, job, simulate):
-    """Drive the searches of one point; simulate(commands, points, intervals) runs one step."""
+def reference_key(job):
+    """Names of the reference segments of a point and what their delays depend on, or None.
+
+    A long-offset D edge holds GATE high, so its delay does not depend on the GATE slew.
+    """
+    if any(name.startswith("setup") for name, _ in job.centres):
+        return tuple(f"long_{edge}" for edge in EDGES), (job.data_slew, job.load)
+    if job.family == "width":
+        return tuple(f"longlow_{stored}" for stored in STORED), (job.gate_slew, job.data_slew, job.load)
+    return (), None
+
+
+def search_point(session, job, simulate, known=None):
+    """Drive the searches of one point; simulate(commands, points, intervals) runs one transient.
+
+    Each search value is simulated in a transient of its own, from time zero, so that its
+    outcome does not depend on the other searches and a committed limit is confirmed by
+    the very transients that found it. known keeps the reference delays of earlier points
+    of the session by what they depend on.
+    """
     found = searches(session, job)
-    delays = {}
+    known = {} if known is None else known
+    references, key = reference_key(job)
+    delays = dict(known.get((references, key), {}))
+
+    def transient(values, long_edges=()):
+        for start in (0.0, NUDGE):
+            segments, load = layout(session, job, values, long_edges, start)
+            points, intervals = points_and_intervals(session, job, segments)
+            try:
+                return segments, simulate(step_lines(session, job, segments, load), points, intervals)
+            except ngspice.TimestepError:
+                # ngspice can stop at a PWL corner that falls a hair after one of its time
+                # points (seen at the end of a 1.5 ns GATE ramp that turns back); the same
+                # transient 1 fs later runs through.
+                if start:
+                    raise
 
     def step(values):
-        wanted = ()
-        if not delays and any(name.startswith("setup") for name, _ in job.centres):
-            wanted = tuple(f"long_{edge}" for edge in EDGES)
-        elif not delays and job.family == "width":
-            wanted = tuple(f"longlow_{stored}" for stored in STORED)
-        try:
-            segments, load = layout(session, job, values, wanted)
-            points, intervals = points_and_intervals(session, job, segments)
-            printed = simulate(step_lines(session, job, segments, load), points, intervals)
-        except ngspice.TimestepError:
-            # ngspice can stop at a PWL corner that falls a hair after one of its time points
-            # (seen at the end of a 1.5 ns GATE ramp that turns back); the same step 1 fs
-            # later runs through.
-            segments, load = layout(session, job, values, wanted, start=NUDGE)
-            points, intervals = points_and_intervals(session, job, segments)
-            printed = simulate(step_lines(session, job, segments, load), points, intervals)
-        delays.update(long_delays(session, job, segments, printed))
-        return outcomes(session, job, segments, printed, delays)
+        if references and not delays:
+            segments, printed = transient({}, references)
+            delays.update(long_delays(session, job, segments, printed))
+            known[(references, key)] = dict(delays)
+        passed = {}
+        for name, value in values.items():
+            segments, printed = transient({name: value})
+            passed.update(outcomes(session, job, segments, printed, delays))
+        return passed
 
     search.drive(found, step)
     return found
@@ -842,10 +868,10 @@ def search_point(session, job, simulate):
 
 def run_session(session, folder):
     """Fragment of one constraint group; every step runs in one ngspice process in folder."""
-    fragment, records = {}, []
+    fragment, records, known = {}, [], {}
     count = 0
     with ngspice.Interactive(session.deck, folder, session.cell, ngspice=session.ngspice,
-                             steps=STEPS_PER_POINT * len(session.jobs)) as simulator:
+                             steps=TRANSIENTS_PER_POINT * len(session.jobs)) as simulator:
 
         def simulate(commands, points, intervals):
             nonlocal count
@@ -854,7 +880,7 @@ def run_session(session, folder):
 
         for job in session.jobs:
             try:
-                found = search_point(session, job, simulate)
+                found = search_point(session, job, simulate, known)
             except (ngspice.SimulationError, CharacterizationError) as error:
                 raise CharacterizationError(f"{session.name} step {count} at {job.point}: {error}") from error
             fragment.setdefault(FRAGMENT_KEYS[job.family], []).extend(entries(session, job, found))

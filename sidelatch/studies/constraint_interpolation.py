@@ -379,7 +379,7 @@ def run_session(session, folder, stop):
     found, records = {}, []
     try:
         with ngspice.Interactive(session.deck, folder, session.cell,
-                                 steps=constraint.STEPS_PER_POINT * len(session.jobs)) as simulator:
+                                 steps=constraint.TRANSIENTS_PER_POINT * len(session.jobs)) as simulator:
             for job in session.jobs:
                 if stop.is_set():
                     return None

@@ -70,7 +70,7 @@ si_dlxtp_1 also carries setup_falling and hold_falling of D against the falling 
 
 Setup is the D-to-GATE offset at which the D-to-Q delay has grown 5% over its long-offset value. Hold is the earliest D change after GATE falls that keeps the stored value and leaves Q within 10% of supply of its rail at every time, plus 2 ps. A high GATE pulse counts when it stores both values; a low pulse counts when D, moving in its middle, reaches Q no sooner than 2 ps before the GATE-to-Q delay of a long low pulse, storing either value. The largest table load of Q and its max_capacitance are the largest load at which a 250 ps GATE high pulse stores both values at tt_025C_1v80, at most 150 fF per unit of drive. The Verilog models take their delays and timing checks from the typical Liberty at 100 ps and 5 fF per unit of drive; a negative hold is written with $setuphold.
 
-Where the committed Liberty holds a table on the same axes, the characteriser confirms each committed setup, hold and width in two transients (the cell passes at the committed value and fails 1 ps short of it) and searches again, from the committed value, only where the confirmation fails. `make study-constraint-interpolation` simulates every constraint at the midpoint of each cell edge and at each cell centre of its table, at both corners, and writes doc/studies/constraint_interpolation.rst. It runs outside CI, because its searches have no committed value to start from.
+Each value that a search tries runs in a transient of its own, from time zero, so its outcome does not depend on the other searches. Where the committed Liberty holds a table on the same axes, the characteriser confirms each committed setup, hold and width in two transients (the cell passes at the committed value and fails 1 ps short of it), which are the transients that found it, and searches again, from the committed value, only where the confirmation fails. `make study-constraint-interpolation` simulates every constraint at the midpoint of each cell edge and at each cell centre of its table, at both corners, and writes doc/studies/constraint_interpolation.rst. It runs outside CI, because its searches have no committed value to start from.
 
 ## 6. Layout
 
