@@ -20,6 +20,7 @@ from liberty.parser import LibertyParserError, parse_liberty
 
 from sidelatch import corners, ngspice
 from sidelatch.characterize import cells, constraint, grid, search, verilog
+from sidelatch.characterize.constraint import text
 from sidelatch.characterize.session import CharacterizationError
 from sidelatch.characterize.verilog import VerilogError, table_value
 from sidelatch.studies.report import banner, commit_name, paragraph, section, table, write_report
@@ -202,11 +203,6 @@ class Check:
     point:        Point
     along:        str
     interpolated: float
-
-
-def text(value):
-    """String of a Liberty attribute, quoted or not."""
-    return str(getattr(value, "value", value))
 
 
 def one(groups, kind, name, where):
