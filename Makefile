@@ -2,10 +2,13 @@
 # Makefile    build and check the sidelatch library
 # =============================================================================
 
-PYTHON  ?= python3
-CELLS   := $(shell $(PYTHON) -m sidelatch.cells)
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python
+# The cell and corner lists need only the standard library, so the machine's python3
+# reads them before the project environment exists.
+CELLS   := $(shell python3 -m sidelatch.cells)
 $(if $(strip $(CELLS)),,$(error no library cells read from signoff/sidelatch.toml))
-CORNERS := $(shell $(PYTHON) -m sidelatch.corners)
+CORNERS := $(shell python3 -m sidelatch.corners)
 $(if $(strip $(CORNERS)),,$(error no corners read from signoff/sidelatch.limits.toml))
 TYPICAL := tt_025C_1v80
 CONFIG  := signoff/sidelatch.toml
@@ -21,7 +24,9 @@ RESULTS := $(foreach corner,$(CORNERS),$(CELLS:%=$(BUILD)/characterize/$(corner)
 LIBS    := $(CORNERS:%=$(BUILD)/lib/sidelatch__%.lib)
 MODELS  := $(CELLS:%=$(BUILD)/verilog/%.v) $(BUILD)/verilog/sidelatch.v
 BENCHES := $(BUILD)/benches/balance.sp
-STAMP   := $(BUILD)/installed
+STAMP   := $(VENV)/installed
+# nproc heeds OMP_NUM_THREADS, so the cores are counted without it.
+TEST_JOBS := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 
 LAYOUT_SOURCES       := $(wildcard sidelatch/layout/*.py) template/hs_row.toml
 CHARACTERIZE_SOURCES := $(filter-out %/liberty.py %/verilog.py,$(wildcard sidelatch/characterize/*.py)) sidelatch/ngspice.py sidelatch/corners.py
@@ -43,14 +48,14 @@ extracted: $(NETLIST)
 timing: $(LIBS) $(MODELS) $(BENCHES)
 
 # -----------------------------------------------------------------------------
-# Python package and its dependencies
+# Project environment
 # -----------------------------------------------------------------------------
 
 install: $(STAMP)
 
 $(STAMP): pyproject.toml
+	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
-	@mkdir -p $(@D)
 	@touch $@
 
 # -----------------------------------------------------------------------------
@@ -123,7 +128,7 @@ check: views
 
 test: views
 	@start=$$(date +%s); status=0; \
-	$(PYTHON) -m pytest -q tests || status=$$?; \
+	$(PYTHON) -m pytest -q -n $(TEST_JOBS) --dist loadgroup --durations=10 tests || status=$$?; \
 	echo "make: own tests $$(( $$(date +%s) - start )) s"; exit $$status
 
 signoff: views
@@ -131,13 +136,13 @@ signoff: views
 	signoff run $(CONFIG) || status=$$?; \
 	echo "make: signoff run $$(( $$(date +%s) - start )) s"; exit $$status
 
-study-clock-buffer:
+study-clock-buffer: | $(STAMP)
 	$(PYTHON) -m sidelatch.studies.clock_buffer_effort -o doc/studies/clock_buffer_effort.rst
 
-study-pulse-width:
+study-pulse-width: | $(STAMP)
 	$(PYTHON) -m sidelatch.studies.pulse_width -o doc/studies/pulse_width.rst
 
-study-constraint-interpolation:
+study-constraint-interpolation: | $(STAMP)
 	$(PYTHON) -m sidelatch.studies.constraint_interpolation -o doc/studies/constraint_interpolation.rst
 
 clean:

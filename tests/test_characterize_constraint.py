@@ -682,6 +682,38 @@ def test_low_pulse_that_passes_at_every_width_stops_the_search(monkeypatch):
         constraint.search_point(session, job, ModelLatch(monkeypatch, limits))
 
 
+class UnsettledLatch(ModelLatch):
+    """ModelLatch whose reference segments end with Q at a set level after crossing 50%."""
+
+    def __init__(self, monkeypatch, limits, reference, level):
+        super().__init__(monkeypatch, limits)
+        self.reference, self.level = reference, level
+
+    def __call__(self, commands, points, intervals):
+        printed = super().__call__(commands, points, intervals)
+        point = points[0][1]
+        for segment in self.segments:
+            if segment.name == self.reference:
+                printed[(f"{segment.name}.end", point)] = self.level
+        return printed
+
+
+@pytest.mark.parametrize("kind, point, reference, rail", [
+    ("setup", "g0.d1.l1", "long_rise", 1), ("setup", "g0.d1.l1", "long_fall", 0),
+    ("width", "g1.l0", "longlow_1", 1), ("width", "g1.l0", "longlow_0", 0)])
+def test_reference_q_just_short_of_its_rail_stops_the_search(monkeypatch, kind, point, reference, rail):
+    limits = {"setup_rise": 0.0123, "setup_fall": 0.0871, "high_1": 0.1234, "high_0": 0.1456,
+              "low_1": 0.0321, "low_0": 0.0654}
+    limit = (1 - constraint.FINAL_SHARE) * SUPPLY if rail else constraint.FINAL_SHARE * SUPPLY
+    session, job = session_of(kind, point)
+    found = constraint.search_point(session, job, UnsettledLatch(monkeypatch, limits, reference, limit))
+    assert len(found) == 2
+
+    past = limit - 1e-6 if rail else limit + 1e-6
+    with pytest.raises(CharacterizationError, match=r"Q did not follow .* Q ends at"):
+        constraint.search_point(session, job, UnsettledLatch(monkeypatch, limits, reference, past))
+
+
 def test_load_just_over_the_rule_fails(monkeypatch):
     limit = 0.0371
     model = ModelLatch(monkeypatch, {"high_1": 0.0, "high_0": 0.0}, load_limit=limit)

@@ -4,7 +4,6 @@
 
 import dataclasses
 import re
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -13,6 +12,8 @@ from sidelatch import corners, ngspice
 from sidelatch.characterize import cells, grid, leakage
 from sidelatch.characterize.cells import Latch, State
 from sidelatch.characterize.session import CharacterizationError
+
+from conftest import extracted_netlist
 
 ROOT      = Path(__file__).parent.parent
 CASES     = Path(__file__).parent / "cases" / "characterize" / "leakage"
@@ -267,19 +268,21 @@ def test_stand_in_supply_counts_rail_and_well(monkeypatch, tmp_path, corner, pow
     assert [state["power"] for state in table] == [pytest.approx(power, rel=1e-4)] * 2
 
 
-def real_run(name, folder):
-    netlist = ROOT / "build" / "extracted" / f"{name}.spice"
-    if not netlist.is_file():
-        pytest.fail(f"{netlist.relative_to(ROOT)} not found: run make build/extracted/{name}.spice", pytrace=False)
+def real_run(name, folder, shared=None):
+    """Leakage session of an extracted cell at tt, or its run in the shared characterisation."""
     cell = cells.cell(name)
-    session = leakage.session(cell, TYPICAL, netlist)
-    values = ngspice.run(session.deck, folder / name, session.cell, session.points, session.intervals)
+    session = leakage.session(cell, TYPICAL, extracted_netlist(name))
+    if shared is None:
+        values = ngspice.run(session.deck, folder / name, session.cell, session.points, session.intervals)
+    else:
+        deck, output, errors = shared.session("leakage")
+        assert deck == session.deck
+        values = ngspice.parse(output, errors, session.cell, session.points, session.intervals)
     return cell, values, leakage.tables(cell, TYPICAL, values)["leakage"]
 
 
-def test_extracted_cells_leak_between_a_picowatt_and_a_microwatt(tmp_path):
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = list(pool.map(lambda name: real_run(name, tmp_path), ["si_clkbuf_4", "si_dlxtp_1"]))
+def test_extracted_cells_leak_between_a_picowatt_and_a_microwatt(tmp_path, buffer_at_typical):
+    runs = [real_run("si_clkbuf_4", tmp_path, buffer_at_typical), real_run("si_dlxtp_1", tmp_path)]
 
     for cell, values, table in runs:
         assert [state["when"] for state in table] == [state.when for state in cell.leakage]

@@ -576,13 +576,9 @@ def test_real_deck_with_a_failed_measure_stops_the_run(monkeypatch, tmp_path):
     assert not (tmp_path / TYPICAL / "si_clkbuf_4.json").exists()
 
 
-def test_extracted_buffer_is_characterised_at_the_typical_corner(capsys, tmp_path):
-    netlist = ROOT / "build" / "extracted" / "si_clkbuf_4.spice"
-    if not netlist.is_file():
-        pytest.fail(f"{netlist.relative_to(ROOT)} not found: run make build/extracted/si_clkbuf_4.spice",
-                    pytrace=False)
-    written = characterize(tmp_path, names=["si_clkbuf_4"], corner_names=[TYPICAL], netlists=netlist.parent)
-    assert written == [tmp_path / TYPICAL / "si_clkbuf_4.json"]
+def test_extracted_buffer_is_characterised_at_the_typical_corner(buffer_at_typical):
+    written, printed = buffer_at_typical.result()
+    assert written == [buffer_at_typical.folder / TYPICAL / "si_clkbuf_4.json"]
 
     result = json.loads(written[0].read_text())
     assert result["netlist"] == "build/extracted/si_clkbuf_4.spice"
@@ -593,7 +589,7 @@ def test_extracted_buffer_is_characterised_at_the_typical_corner(capsys, tmp_pat
     assert (arc["related"], arc["output"]) == ("A", "X")
     assert all(0 < delay < 5 for row in arc["cell_rise"] + arc["cell_fall"] for delay in row)
     assert 0 < result["capacitance"]["A"]["rise"] < 0.05
-    lines = progress_lines(capsys.readouterr().out)
+    lines = progress_lines(printed)
     assert len(lines) == 2 and all(PROGRESS.fullmatch(line) for line in lines)
 
 

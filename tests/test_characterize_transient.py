@@ -170,6 +170,27 @@ def test_capacitance_shares_the_hidden_probes_of_the_same_vectors():
     assert "xcr " in buffer and "xcf " in buffer
 
 
+@pytest.mark.parametrize("cell, pin", [(CLKBUF, "A"), (LATCH, "D"), (LATCH, "GATE")])
+def test_delay_starts_at_the_edge_of_the_related_pin(cell, pin):
+    delay = re.compile(r"^meas tran d_(\w+) trig v\((\w+)\) val=\S+ (rise|fall)=1 td=\S+"
+                       r" targ v\((\w+)\) val=\S+ (rise|fall)=1 td=\S+$")
+    edges = set()
+    for lines in runs_of(session(cell, TYPICAL, pin).deck).values():
+        sources = waveforms(lines)
+        for line in lines:
+            match = delay.match(line)
+            if match is None:
+                continue
+            probe, trig, trig_edge, targ, targ_edge = match.groups()
+            ramp = sources[(probe, pin.lower())]
+            assert trig == f"{probe}_{pin.lower()}", line
+            assert trig_edge == ("rise" if ramp[-1] > ramp[-3] else "fall"), line
+            edges.add((trig_edge, targ_edge))
+    # GATE opens the latch on its rise for either edge of Q; D and A reach the output unchanged
+    expected = {("rise", "rise"), ("rise", "fall")} if pin == "GATE" else {("rise", "rise"), ("fall", "fall")}
+    assert edges == expected
+
+
 def test_each_measure_is_echoed_before_the_next_one():
     # A failed measure is reported with the next tagged line, which must be its own.
     measure = re.compile(r"^meas tran (\w+) ")
@@ -489,9 +510,12 @@ def extracted(cell):
     return path
 
 
-def test_clock_buffer_group_at_typical(tmp_path):
+def test_clock_buffer_group_at_typical(buffer_at_typical):
     asked = transient.session(CLKBUF, TYPICAL, extracted(CLKBUF), "A")
-    values = ngspice.run(asked.deck, tmp_path, asked.cell, asked.points, asked.intervals)
+    # the characteriser's run of the same deck
+    deck, output, errors = buffer_at_typical.session("A")
+    assert deck == asked.deck
+    values = ngspice.parse(output, errors, asked.cell, asked.points, asked.intervals)
     fragment = transient.tables(CLKBUF, TYPICAL, values, "A")
     assert len(fragment["arcs"]) == 1 and fragment["hidden"] == []
     arc = fragment["arcs"][0]

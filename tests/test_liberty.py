@@ -2,7 +2,9 @@
 # test_liberty.py    Liberty library written from result JSONs
 # =============================================================================
 
+import itertools
 import json
+import os
 import re
 import shutil
 import subprocess
@@ -111,6 +113,49 @@ def test_corner_voltage_and_temperature(libraries, name):
     maps = {text(pin): level for pin, level in library.get_attributes("voltage_map")}
     assert maps == pytest.approx({"VPWR": corner.supply, "VPB": corner.supply, "VGND": 0.0, "VNB": 0.0})
     assert library["default_max_transition"] == grid.SLEWS[-1]
+
+
+HS_LIBERTY = Path("platforms") / "sky130hs" / "lib" / "sky130_fd_sc_hs__tt_025C_1v80.lib"
+HEADER_LINE = re.compile(r"^\s*(\w+)\s*(?::\s*(.+?)|\(\s*(.+?)\s*\))\s*;\s*$", re.M)
+UNITS = ("time_unit", "voltage_unit", "leakage_power_unit", "current_unit", "pulling_resistance_unit",
+         "capacitive_load_unit")
+THRESHOLDS = {**{f"{kind}_threshold_pct_{edge}": 100 * grid.DELAY_THRESHOLD
+                 for kind in ("input", "output") for edge in ("rise", "fall")},
+              **{f"slew_lower_threshold_pct_{edge}": 100 * grid.SLEW_LOW for edge in ("rise", "fall")},
+              **{f"slew_upper_threshold_pct_{edge}": 100 * grid.SLEW_HIGH for edge in ("rise", "fall")}}
+
+
+def header_of(text):
+    """Simple attributes of a library ahead of its first cell, by name."""
+    head = re.split(r"^\s*cell\s*\(", text, maxsplit=1, flags=re.M)[0]
+    head = re.sub(r"\\\n\s*", " ", head)
+    found = {}
+    for name, value, arguments in HEADER_LINE.findall(head):
+        found.setdefault(name, value or arguments)
+    return found
+
+
+def unit(value):
+    """Fields of a unit attribute, numbers as numbers: '1, "pf"' gives (1.0, 'pf')."""
+    fields = [field.strip().strip('"') for field in value.split(",")]
+    return tuple(float(field) if re.fullmatch(r"[\d.]+", field) else field for field in fields)
+
+
+@pytest.mark.parametrize("name", [TYPICAL, SLOW])
+def test_thresholds_and_units_match_the_grid_and_the_hs_liberty(libraries, name):
+    flow_home = os.environ.get("FLOW_HOME")
+    if not flow_home or not (Path(flow_home) / HS_LIBERTY).is_file():
+        pytest.fail(f"$FLOW_HOME/{HS_LIBERTY} not found", pytrace=False)
+    # the header alone, since the whole library is 70 MB
+    with open(Path(flow_home) / HS_LIBERTY) as stream:
+        head = "".join(itertools.takewhile(lambda line: not re.match(r"\s*cell\s*\(", line), stream))
+    hs = header_of(head)
+    ours = header_of(libraries[name][0])
+    for key, value in THRESHOLDS.items():
+        assert float(ours[key]) == pytest.approx(value), key
+        assert float(hs[key]) == pytest.approx(value), key
+    for key in UNITS:
+        assert unit(ours[key]) == unit(hs[key]), key
 
 
 def test_template_axes_are_the_loads_of_each_cell(libraries):

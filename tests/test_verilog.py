@@ -250,6 +250,49 @@ def test_icarus_reads_models_with_specify(models, tmp_path):
     assert (tmp_path / "models.vvp").is_file()
 
 
+# Each step sets the inputs, waits 5 ns, far past every delay, and prints Q and X.
+FUNCTION_BENCH = """\
+`timescale 1ns / 1ps
+module bench;
+    reg d, gate;
+    wire q, x;
+    si_dlxtp_1 latch (.D(d), .GATE(gate), .Q(q));
+    si_clkbuf_4 buffer (.A(d), .X(x));
+    task step(input new_d, input new_gate);
+        begin
+            d = new_d; gate = new_gate;
+            #5 $display("SLSTEP %b%b %b%b", d, gate, q, x);
+        end
+    endtask
+    initial begin
+{steps}
+        $finish;
+    end
+endmodule
+"""
+
+# (D, GATE) of each step and the Q that the latch then holds: open, closed, open again, unknown
+FUNCTION_STEPS = [
+    ("1", "1", "1"), ("0", "1", "0"), ("0", "0", "0"), ("1", "0", "0"), ("0", "0", "0"),
+    ("1", "1", "1"), ("1", "0", "1"), ("0", "0", "1"), ("1", "0", "1"),
+    ("1", "x", "1"), ("0", "x", "x"),
+]
+
+
+def test_icarus_simulates_the_function_of_the_models(models, tmp_path):
+    steps = "\n".join(f"        step(1'b{d}, 1'b{gate});" for d, gate, _ in FUNCTION_STEPS)
+    (tmp_path / "bench.v").write_text(FUNCTION_BENCH.format(steps=steps))
+    program = tmp_path / "bench.vvp"
+    done = subprocess.run([tool("iverilog"), "-gspecify", "-o", str(program), str(tmp_path / "bench.v"),
+                           str(models / "sidelatch.v")], capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stdout + done.stderr
+    done = subprocess.run([tool("vvp"), "-n", str(program)], capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stdout + done.stderr
+    printed = re.findall(r"^SLSTEP (\S+) (\S+)$", done.stdout, re.M)
+    expected = [(f"{d}{gate}", f"{q}{d}") for d, gate, q in FUNCTION_STEPS]
+    assert printed == expected, done.stdout
+
+
 def test_yosys_reads_models(models):
     done = subprocess.run([tool("yosys"), "-p", "read_verilog sidelatch.v; ls"],
                           capture_output=True, text=True, timeout=60, cwd=models)

@@ -23,7 +23,7 @@ Run the project's tests and then the sign-off:
 
     make check
 
-On a fresh machine these two commands do all the set-up. `make` first installs the Python package and its dependencies with pip (`make install`), then extracts each cell with `signoff extract`, characterises the extracted netlists in ngspice and writes the Liberty and Verilog views. `make check` runs the tests and then `signoff run signoff/sidelatch.toml`.
+On a fresh machine these two commands do all the set-up. `make` first creates the project environment, a virtual environment in build/venv that holds the Python package and its dependencies (`make install`), then extracts each cell with `signoff extract`, characterises the extracted netlists in ngspice and writes the Liberty and Verilog views. `make check` runs the tests, in parallel on every usable core, and then `signoff run signoff/sidelatch.toml`.
 
 The characteriser starts each setup, hold and width search from the value in the committed Liberty of lib/ (section 5), so a rebuild from an unchanged netlist gives the committed tables again.
 
@@ -43,7 +43,7 @@ The project needs these tools on PATH, with the SKY130 kit in $PDK_ROOT (sky130A
 | netgen | LVS inside signoff |
 | signoff | sign-off of the library (`signoff run signoff/sidelatch.toml`) and extraction of the cells (`signoff extract`) |
 
-`make install` installs the package in pyproject.toml with `pip install -e ".[test]"` under Python 3.11. The versions in use are listed in the table below.
+`make install` creates build/venv with `python3 -m venv` (Python 3.11) and installs the package in pyproject.toml into it with `pip install -e ".[test]"`, leaving the machine's own Python untouched. The Makefile, the tests and the builds of the planted faults run build/venv/bin/python. The machine's python3 reads only the cell and corner lists for the Makefile, which need the standard library alone. The versions in use are listed in the table below.
 
 | Package | Version | Use |
 |---|---|---|
@@ -51,6 +51,7 @@ The project needs these tools on PATH, with the SKY130 kit in $PDK_ROOT (sky130A
 | liberty-parser | 0.0.29 | Liberty groups, written by the characteriser and read by the Verilog writer |
 | lark, numpy, sympy | 1.3.1, 2.4.6, 1.14.0 | dependencies of liberty-parser |
 | pytest | 9.2.0 | tests |
+| pytest-xdist, execnet | 3.9.0, 2.1.2 | tests on every usable core |
 
 ## 4. Sign-off
 
@@ -67,6 +68,8 @@ si_dlxtp_1 also carries setup_falling and hold_falling of D against the falling 
 | setup_falling | 0.01, 0.3, 1.5 | 0.01, 0.06, 0.15, 0.3, 0.45, 0.6, 0.8, 1.1, 1.5 | 1st, 5th, 6th and 7th |
 | hold_falling | 0.01, 0.06, 0.1, 0.15, 0.2, 0.3, 0.45, 0.6, 0.8, 1.1, 1.5 | 0.01, 0.45, 1.5 | 1st and 7th |
 | min_pulse_width | 0.01, 0.2, 0.45, 0.8, 1.5 | (D at 0.1) | 1st and 7th |
+
+OpenSTA 3.1.0 and the STA inside OpenROAD 26Q2 keep the setup of si_dlxtp_1 that they computed at the first load on Q when set_load changes that load within one session (with 100 ps slews and the Liberty of commit ad24bfd, the 24.6 ps found at 0.5 fF is still reported after a change to 42.4 fF, where a fresh session at 42.4 fF reports 227.1 ps). Final timing of a block with these latches is therefore read in a fresh session after the last change of load, as the report stage of the flow does.
 
 Setup is the D-to-GATE offset at which the D-to-Q delay has grown 5% over its long-offset value. Hold is the earliest D change after GATE falls that keeps the stored value and leaves Q within 10% of supply of its rail at every time, plus 2 ps. A high GATE pulse counts when it stores both values; a low pulse counts when D, moving in its middle, reaches Q no sooner than 2 ps before the GATE-to-Q delay of a long low pulse, storing either value. The largest table load of Q and its max_capacitance are the largest load at which a 250 ps GATE high pulse stores both values at tt_025C_1v80, at most 150 fF per unit of drive. The Verilog models take their delays and timing checks from the typical Liberty at 100 ps and 5 fF per unit of drive; a negative hold is written with $setuphold.
 
