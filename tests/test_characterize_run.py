@@ -16,6 +16,8 @@ from sidelatch.characterize import __main__ as command
 from sidelatch.characterize import cells, constraint, grid, leakage, run
 from sidelatch.characterize.session import CharacterizationError, Session
 
+from conftest import extracted_netlist
+
 ROOT     = Path(__file__).parent.parent
 CASES    = Path(__file__).parent / "cases" / "characterize" / "run"
 NETLISTS = CASES / "netlists"
@@ -556,10 +558,7 @@ def test_unreached_state_stops_the_run(monkeypatch, tmp_path):
 
 
 def test_real_deck_with_a_failed_measure_stops_the_run(monkeypatch, tmp_path):
-    netlist = ROOT / "build" / "extracted" / "si_clkbuf_4.spice"
-    if not netlist.is_file():
-        pytest.fail(f"{netlist.relative_to(ROOT)} not found: run make build/extracted/si_clkbuf_4.spice",
-                    pytrace=False)
+    netlist = extracted_netlist("si_clkbuf_4")
     real = leakage.session(cells.cell("si_clkbuf_4"), corners.corner(TYPICAL), netlist)
     average = re.compile(r"^meas tran leakage_s1 avg .*$", re.MULTILINE)
     assert len(average.findall(real.deck)) == 1

@@ -13,9 +13,9 @@ from sidelatch.characterize import cells, grid, netlist, transient
 from sidelatch.characterize.session import CharacterizationError
 from sidelatch.ngspice import SimulationError
 
-ROOT      = Path(__file__).parent.parent
+from conftest import extracted_netlist
+
 CASES     = Path(__file__).parent / "cases" / "characterize" / "transient"
-EXTRACTED = ROOT / "build" / "extracted"
 TYPICAL   = corners.Corner("tt_025C_1v80", "tt", 1.80, 25.0)
 SLOW      = corners.Corner("ss_100C_1v60", "ss", 1.60, 100.0)
 CLKBUF    = cells.cell("si_clkbuf_4")
@@ -503,15 +503,8 @@ def test_let_on_a_vector_never_made_stops_the_run(tmp_path):
 # Sessions in ngspice
 # -----------------------------------------------------------------------------
 
-def extracted(cell):
-    path = EXTRACTED / f"{cell.name}.spice"
-    if not path.is_file():
-        pytest.fail(f"{path.relative_to(ROOT)} not found: run make extracted", pytrace=False)
-    return path
-
-
 def test_clock_buffer_group_at_typical(buffer_at_typical):
-    asked = transient.session(CLKBUF, TYPICAL, extracted(CLKBUF), "A")
+    asked = transient.session(CLKBUF, TYPICAL, extracted_netlist(CLKBUF.name), "A")
     # the characteriser's run of the same deck
     deck, output, errors = buffer_at_typical.session("A")
     assert deck == asked.deck
@@ -531,7 +524,7 @@ def test_clock_buffer_group_at_typical(buffer_at_typical):
 
 
 def test_real_deck_with_an_unreachable_trig_level_is_refused(tmp_path):
-    asked = transient.session(CLKBUF, TYPICAL, extracted(CLKBUF), "A")
+    asked = transient.session(CLKBUF, TYPICAL, extracted_netlist(CLKBUF.name), "A")
     lines = asked.deck.splitlines()
     first = next(index for index, line in enumerate(lines) if line.startswith("meas tran d_"))
     assert " trig v(a0r0_a) val=0.9 " in lines[first]

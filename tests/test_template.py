@@ -348,7 +348,7 @@ def test_bad_cell_lef(tmp_path, capsys, replayed, case):
     problem = {"no_size": f"MACRO {INV} has no SIZE", "no_row": "no CLASS CORE macro on SITE unit"}[case]
     kit_folder = clean_kit(tmp_path / "sky130hs", case)
     code, output = run(tmp_path, kit_folder)
-    assert_failed(code, output, capsys, "sky130_fd_sc_hs_merged.lef", problem)
+    assert_failed(code, output, capsys, str(kit_folder / kit.CELL_LEF), problem)
 
 
 @pytest.mark.parametrize("case", ["no_site", "no_pitch"])
@@ -356,7 +356,7 @@ def test_bad_tech_lef(tmp_path, capsys, replayed, case):
     problem = {"no_site": "no SITE unit", "no_pitch": "no PITCH for LAYER met1"}[case]
     kit_folder = clean_kit(tmp_path / "sky130hs", case)
     code, output = run(tmp_path, kit_folder)
-    assert_failed(code, output, capsys, "sky130_fd_sc_hs.tlef", problem)
+    assert_failed(code, output, capsys, str(kit_folder / kit.TECH_LEF), problem)
 
 
 @pytest.mark.parametrize("case", ["manufacturing_grid", "nanometre_grid"])
@@ -365,7 +365,7 @@ def test_lef_number_off_the_grid(tmp_path, capsys, replayed, case):
                "nanometre_grid":     "1.7955 um, off the 0.001 um grid"}[case]
     kit_folder = clean_kit(tmp_path / "sky130hs", case)
     code, output = run(tmp_path, kit_folder)
-    assert_failed(code, output, capsys, "sky130_fd_sc_hs_merged.lef", f"PIN X of MACRO {BUF}", problem)
+    assert_failed(code, output, capsys, str(kit_folder / kit.CELL_LEF), f"PIN X of MACRO {BUF}", problem)
 
 
 def test_gds_database_unit(tmp_path, capsys, replayed):
