@@ -8,6 +8,9 @@ PYTHON  := $(VENV)/bin/python
 # reads them before the project environment exists.
 CELLS   := $(shell python3 -m sidelatch.cells)
 $(if $(strip $(CELLS)),,$(error no library cells read from signoff/sidelatch.toml))
+# Cells with a characterisation description have timing views; the others wait in signoff/pending.
+TIMED   := $(shell python3 -m sidelatch.characterize.cells)
+$(if $(strip $(TIMED)),,$(error no timed cells read from sidelatch/characterize/cells.py))
 CORNERS := $(shell python3 -m sidelatch.corners)
 $(if $(strip $(CORNERS)),,$(error no corners read from signoff/sidelatch.limits.toml))
 TYPICAL := tt_025C_1v80
@@ -20,9 +23,9 @@ GDSS    := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEFS    := $(CELLS:%=$(BUILD)/lef/%.lef)
 LIBLEF  := $(BUILD)/lef/sidelatch.lef
 NETLIST := $(CELLS:%=$(BUILD)/extracted/%.spice)
-RESULTS := $(foreach corner,$(CORNERS),$(CELLS:%=$(BUILD)/characterize/$(corner)/%.json))
+RESULTS := $(foreach corner,$(CORNERS),$(TIMED:%=$(BUILD)/characterize/$(corner)/%.json))
 LIBS    := $(CORNERS:%=$(BUILD)/lib/sidelatch__%.lib)
-MODELS  := $(CELLS:%=$(BUILD)/verilog/%.v) $(BUILD)/verilog/sidelatch.v
+MODELS  := $(TIMED:%=$(BUILD)/verilog/%.v) $(BUILD)/verilog/sidelatch.v
 BENCHES := $(BUILD)/benches/balance.sp
 STAMP   := $(VENV)/installed
 # nproc heeds OMP_NUM_THREADS, so the cores are counted without it.
@@ -31,7 +34,7 @@ TEST_JOBS := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 LAYOUT_SOURCES       := $(wildcard sidelatch/layout/*.py) template/hs_row.toml
 CHARACTERIZE_SOURCES := $(filter-out %/liberty.py %/verilog.py,$(wildcard sidelatch/characterize/*.py)) sidelatch/ngspice.py sidelatch/corners.py
 
-.PHONY: all install views drawn extracted timing check test signoff update study-clock-buffer study-pulse-width study-constraint-interpolation clean
+.PHONY: all install views drawn extracted timing check test signoff update study-clock-buffer study-pulse-width study-constraint-interpolation study-edff-sizing clean
 
 # -----------------------------------------------------------------------------
 # Library views under build/
@@ -86,7 +89,7 @@ $(LIBLEF): $(LEFS)
 $(BUILD)/extracted/%.spice: layout/%.mag cdl/%.cdl $(CONFIG)
 	signoff extract $(CONFIG) $*
 
-$(RESULTS) &: $(NETLIST) $(CHARACTERIZE_SOURCES) | $(STAMP)
+$(RESULTS) &: $(TIMED:%=$(BUILD)/extracted/%.spice) $(CHARACTERIZE_SOURCES) | $(STAMP)
 	$(PYTHON) -m sidelatch.characterize --netlists $(BUILD)/extracted --out $(BUILD)/characterize
 
 $(BUILD)/lib/sidelatch__%.lib: $(RESULTS) $(LEFS) sidelatch/characterize/liberty.py
@@ -97,7 +100,7 @@ $(MODELS) &: $(BUILD)/lib/sidelatch__$(TYPICAL).lib sidelatch/characterize/veril
 	$(PYTHON) -m sidelatch.characterize.verilog --liberty $< --out $(BUILD)/verilog
 
 $(BUILD)/benches/balance.sp: $(wildcard sidelatch/benches/*.py) sidelatch/characterize/cells.py sidelatch/characterize/grid.py \
-                            sidelatch/cells.py sidelatch/cdl.py $(CONFIG) $(CELLS:%=layout/plans/%.py) $(RESULTS) | $(STAMP)
+                            sidelatch/cells.py sidelatch/cdl.py $(CONFIG) $(TIMED:%=layout/plans/%.py) $(RESULTS) | $(STAMP)
 	@mkdir -p $(@D)
 	$(PYTHON) -m sidelatch.benches.balance -o $@
 
@@ -144,6 +147,9 @@ study-pulse-width: | $(STAMP)
 
 study-constraint-interpolation: | $(STAMP)
 	$(PYTHON) -m sidelatch.studies.constraint_interpolation -o doc/studies/constraint_interpolation.rst
+
+study-edff-sizing: | $(STAMP)
+	$(PYTHON) -m sidelatch.studies.edff_sizing -o doc/studies/edff_sizing.rst
 
 clean:
 	rm -rf $(BUILD)

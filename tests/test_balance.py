@@ -20,7 +20,7 @@ from sidelatch.benches.balance import BalanceError
 from sidelatch.characterize import cells, grid
 
 CASES   = Path(__file__).parent / "cases" / "balance"
-NAMES   = library.library_cells()
+NAMES   = cells.timed_cells()
 TYPICAL = corners.corner()
 
 
@@ -161,11 +161,21 @@ def test_command_writes_the_deck(tmp_path):
 # Refused descriptions
 # -----------------------------------------------------------------------------
 
-def test_missing_cell_description_fails_clearly(capsys):
+def test_missing_cell_description_fails_clearly():
     with pytest.raises(BalanceError, match="library cell nokit_cell has no characterisation description"):
         balance.points(["si_clkbuf_4", "nokit_cell"])
-    assert balance.main(["-o", os.devnull, "--config", str(CASES / "unknown_cell.toml")]) == 1
-    assert "nokit_cell has no characterisation description" in capsys.readouterr().err
+
+
+def test_bench_covers_the_timed_cells_of_the_configuration(tmp_path):
+    deck_path = tmp_path / "balance.sp"
+    assert balance.main(["-o", str(deck_path), "--config", str(CASES / "unknown_cell.toml")]) == 0
+    text = deck_path.read_text()
+    assert "* si_clkbuf_4 " in text and "nokit_cell" not in text.split(".control")[0]
+
+
+def test_library_without_a_timed_cell_fails(capsys):
+    assert balance.main(["-o", os.devnull, "--config", str(CASES / "no_timed_cell.toml")]) == 1
+    assert "no library cell has a characterisation description" in capsys.readouterr().err
 
 
 def latch_result(folder, change=None):

@@ -2,10 +2,14 @@
 # test_characterize_grid.py    table axes and cell descriptions
 # =============================================================================
 
+from pathlib import Path
+
 import pytest
 
 from sidelatch import cells as library
 from sidelatch.characterize import cells, grid
+
+PENDING = Path(__file__).resolve().parent.parent / "signoff" / "pending"
 
 # -----------------------------------------------------------------------------
 # Axes
@@ -42,9 +46,39 @@ def test_ramp_time_is_the_full_straight_ramp():
 # Descriptions
 # -----------------------------------------------------------------------------
 
-def test_every_library_cell_is_described():
-    for name in library.library_cells():
-        assert cells.cell(name).name == name
+def test_timed_cells_are_the_described_library_cells_in_order():
+    names = library.library_cells()
+    timed = cells.timed_cells()
+    assert timed == [name for name in names if name in cells.CELLS]
+    assert [cells.cell(name).name for name in timed] == timed
+
+
+def test_library_cell_without_timing_views_is_pending():
+    rows = [line.split()[0] for line in PENDING.read_text().splitlines()
+            if line.strip() and not line.startswith("#")]
+    untimed = [name for name in library.library_cells() if name not in cells.CELLS]
+    for name in untimed:
+        for check in ("liberty", "logic", "arcs"):
+            assert any(row.startswith(f"sidelatch:{check}:") and name in row for row in rows), \
+                f"{name} has no timing views and no sidelatch:{check} row in signoff/pending"
+
+
+def test_timed_cells_of_a_library_with_none_described_fail(tmp_path):
+    config = tmp_path / "nokit.toml"
+    config.write_text('[library]\ncells = ["nokit_inv_1"]\n')
+    with pytest.raises(cells.DescriptionError, match="no library cell has a characterisation description"):
+        cells.timed_cells(config)
+
+
+def test_timed_cells_command_prints_the_list(capsys):
+    assert cells.main([]) == 0
+    assert capsys.readouterr().out.split() == cells.timed_cells()
+
+
+def test_timed_cells_command_fails_on_a_missing_configuration(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr("sidelatch.cells.CONFIG", tmp_path / "missing.toml")
+    assert cells.main([]) == 1
+    assert "signoff configuration not found" in capsys.readouterr().err
 
 
 def test_unknown_cell_fails():

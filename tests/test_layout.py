@@ -93,7 +93,7 @@ def single_gate(width):
 ])
 def test_finger_at_limit_is_drawn(cell, row, width):
     cell.row(row, single_gate(width))
-    assert cell.devices == [{"row": row, "x": 0.48, "gate": "A", "w": width,
+    assert cell.devices == [{"row": row, "x": 0.48, "gate": "A", "w": width, "l": 0.15,
                              "source": "VGND", "drain": "Y"}]
 
 
@@ -166,10 +166,58 @@ def test_diffusion_at_least_extension_is_drawn(cell):
     assert len(cell.shapes["licon"]) == 2
 
 
-@pytest.mark.parametrize("before, after, gate", [(0.235, 0.3, 1.24), (0.3, 0.235, 1.775)])
-def test_diffusion_short_of_extension_is_refused(cell, before, after, gate):
-    with pytest.raises(PlanError, match=f"diffusion ends too close to the gate at x = {gate}"):
-        cell.row("p", shared_chain(before, after))
+def test_gates_at_least_poly_spacing_share_one_diffusion(cell):
+    cell.row("n", shared_chain(0.18, 0.18))
+    assert [device["x"] for device in cell.devices] == [1.24, 1.60]
+    boxes = cell.shapes["ndiff"]
+    assert boxes[0][2] == boxes[1][0]
+
+
+@pytest.mark.parametrize("before, after", [(0.175, 0.18), (0.18, 0.175)])
+def test_gates_closer_than_poly_spacing_are_refused(cell, before, after):
+    with pytest.raises(PlanError, match="closer than the poly spacing"):
+        cell.row("n", shared_chain(before, after))
+
+
+def end_chain(left, right, length=0.15):
+    """One gate between end contacts left and right of it."""
+    gate = round(1.0 + left, 3)
+    return [(1.0, "VGND"), (gate, "A", 0.42, length), (round(gate + right, 3), "Y")]
+
+
+def test_diffusion_short_of_extension_is_refused(cell, monkeypatch):
+    # Contacts at their least distance leave more than the extension, so the
+    # check is seen with a larger extension.
+    monkeypatch.setattr("sidelatch.layout.rules.DIFF_PAST_GATE", 0.31)
+    with pytest.raises(PlanError, match="diffusion ends too close to the gate at x = 1.215"):
+        cell.row("p", end_chain(0.215, 0.3))
+
+
+# -----------------------------------------------------------------------------
+# Long channels
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("length, space", [(0.15, 0.215), (0.35, 0.315), (1.0, 0.64)])
+def test_gate_length_in_range_is_drawn(cell, length, space):
+    cell.row("n", end_chain(space, space, length))
+    assert cell.devices[0]["l"] == length
+
+
+@pytest.mark.parametrize("length", [0.145, 1.005])
+def test_gate_length_out_of_range_is_refused(cell, length):
+    with pytest.raises(PlanError, match=f"gate length of {length} um on A is outside"):
+        cell.row("n", end_chain(0.6, 0.6, length))
+
+
+@pytest.mark.parametrize("left, right, near", [(0.31, 0.32, 1.0), (0.32, 0.31, 1.63)])
+def test_contact_too_close_to_a_long_gate_is_refused(cell, left, right, near):
+    with pytest.raises(PlanError, match=f"contact at x = {near} is too close to the gate"):
+        cell.row("n", end_chain(left, right, 0.35))
+
+
+def test_long_gate_strip_has_its_length(cell):
+    cell.gate(1.0, 0.24, 3.09, length=0.35)
+    assert cell.shapes["poly"] == [(units(0.825), units(0.24), units(1.175), units(3.09))]
 
 
 # -----------------------------------------------------------------------------
@@ -364,3 +412,77 @@ def test_one_bad_plan_writes_no_cell(tmp_path, capsys):
     out_dir = tmp_path / "out"
     code = run(["si_clkbuf_4", "wide_finger", "--plans", str(plans), "--template", str(TEMPLATE)], out_dir)
     assert_failed(code, capsys, out_dir, "wide_finger: n finger of 0.75 um")
+
+
+# -----------------------------------------------------------------------------
+# Spines, tracks and crossed split gates
+# -----------------------------------------------------------------------------
+
+def crossed_cell(template, rising, low=1.08, high=2.035, cross=1.555, left=1.0, right=1.68):
+    cell = Cell("si_test_1", 6, template, ["A", "B", *SUPPLIES, "Y"])
+    return cell, cell.crossed_gates(left, right, rising, low, high, cross)
+
+
+def poly_pieces(cell):
+    region = magic_types(cell)["poly"] + magic_types(cell)["polycont"]
+    return [piece.bbox() for piece in region.merged().each()]
+
+
+@pytest.mark.parametrize("rising, crossing, others", [
+    (True,  (1.68, 2.035), [(1.0, 2.035), (1.68, 1.08)]),
+    (False, (1.0, 2.035),  [(1.68, 2.035), (1.0, 1.08)]),
+])
+def test_crossed_gates_join_opposite_stubs(template, rising, crossing, others):
+    cell, (pad, pads) = crossed_cell(template, rising)
+    assert pad == crossing and pads == others
+    pieces = poly_pieces(cell)
+    assert len(pieces) == 3
+    # the crossing piece spans both columns from the bottom of one to the top of the other
+    widest = max(pieces, key=lambda box: box.width())
+    assert widest.left <= units(0.925) and widest.right >= units(1.755)
+    assert widest.bottom == units(cell.n_gate_bottom()) and widest.top == units(cell.p_gate_top())
+
+
+@pytest.mark.parametrize("cross, message", [
+    (1.525, "too near the n contacts"),
+    (1.59, "too near the p contacts"),
+])
+def test_crossing_too_near_a_contact_is_refused(template, cross, message):
+    with pytest.raises(PlanError, match=message):
+        crossed_cell(template, True, cross=cross)
+
+
+@pytest.mark.parametrize("cross", [1.53, 1.585])
+def test_crossing_at_its_least_distance_is_drawn(template, cross):
+    cell, _ = crossed_cell(template, False, cross=cross)
+    assert len(poly_pieces(cell)) == 3
+
+
+def test_split_gates_too_close_to_cross_are_refused(template):
+    with pytest.raises(PlanError, match="too close to cross"):
+        crossed_cell(template, True, right=1.475)
+
+
+def test_drop_draws_a_spine_and_a_via(cell):
+    cell.drop(1.0, 1.08, 0.555)
+    assert (units(0.915), units(0.47), units(1.085), units(1.165)) in cell.shapes["li"]
+    assert cell.shapes["mcon"] == [(units(0.915), units(0.47), units(1.085), units(0.64))]
+
+
+def test_drop_on_its_track_draws_only_the_via(cell):
+    cell.drop(1.0, 0.555, 0.555)
+    assert len(cell.shapes["li"]) == 1 and len(cell.shapes["mcon"]) == 1
+
+
+def test_join_reaches_both_contact_stacks(cell):
+    cell.row("n", single_gate(0.42))
+    cell.row("p", single_gate(0.84))
+    cell.join(0.72)
+    n_low, _ = cell.strip("n", 0.72)
+    _, p_high = cell.strip("p", 0.72)
+    assert (units(0.635), units(n_low), units(0.805), units(p_high)) in cell.shapes["li"]
+
+
+def test_join_of_a_column_without_contacts_fails(cell):
+    with pytest.raises(KeyError):
+        cell.join(0.72)

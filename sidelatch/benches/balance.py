@@ -383,7 +383,7 @@ def simulate(corner, netlists, folder, names=None, models=True):
 
     models=False leaves out the kit's models, for behavioural stand-ins of the cells.
     """
-    names = list(names or library.library_cells())
+    names = list(names or cells.timed_cells())
     for path in netlists:
         if not Path(path).is_file():
             raise BalanceError(f"{path}: extracted netlist not found; run make extracted")
@@ -416,9 +416,9 @@ def main(argv=None):
                         help="signoff configuration naming the cells (default: signoff/sidelatch.toml)")
     args = parser.parse_args(argv)
     try:
-        text = deck(library.library_cells(args.config))
-    except (BalanceError, library.CellsError, grid.GridError) as error:
-        print(f"balance: error: {error}", file=sys.stderr)
+        text = deck(cells.timed_cells(args.config))
+    except (BalanceError, library.CellsError, cells.DescriptionError, grid.GridError) as error:
+        print(f"balance: error: {error.args[0] if isinstance(error, KeyError) else error}", file=sys.stderr)
         return 1
     args.output.parent.mkdir(parents=True, exist_ok=True)
     write_atomic(args.output, text)

@@ -8,6 +8,7 @@ import time
 from pathlib import Path
 
 from sidelatch import cells, corners
+from sidelatch.characterize import cells as descriptions
 from sidelatch.characterize import run
 from sidelatch.characterize.session import CharacterizationError
 
@@ -31,10 +32,10 @@ def main(arguments=None):
 
     started = time.monotonic()
     try:
-        names = options.cell or cells.library_cells()
+        names = options.cell or descriptions.timed_cells()
         chosen = options.corner or list(corners.corners())
         written = run.characterize(names, chosen, options.netlists, options.out, options.jobs)
-    except (CharacterizationError, cells.CellsError, corners.CornerError) as error:
+    except (CharacterizationError, cells.CellsError, descriptions.DescriptionError, corners.CornerError) as error:
         print(f"{PROGRAM}: error: {run.message_of(error)}", file=sys.stderr)
         return 1
     print(f"characterize: {len(written)} results written in {time.monotonic() - started:.1f} s", flush=True)

@@ -2,8 +2,12 @@
 # cells.py    logic, arcs and states of each characterised cell
 # =============================================================================
 
+import argparse
 import re
+import sys
 from dataclasses import dataclass
+
+from sidelatch.cells import CellsError, library_cells
 
 from . import grid
 from .session import CharacterizationError
@@ -179,6 +183,18 @@ def cell(name):
     return CELLS[name]
 
 
+def timed_cells(config=None):
+    """Library cells with a characterisation description, in library order.
+
+    A library cell without one has no timing views yet, and its liberty, logic
+    and arcs items stand in signoff/pending.
+    """
+    timed = [name for name in library_cells(config) if name in CELLS]
+    if not timed:
+        raise DescriptionError("no library cell has a characterisation description")
+    return timed
+
+
 # -----------------------------------------------------------------------------
 # Levels of the description
 # -----------------------------------------------------------------------------
@@ -310,3 +326,25 @@ def settled_levels(cell, vectors, when, owner):
     outputs = output_levels(cell, steps, owner)
     check_when(cell, when, steps[-1], outputs, owner)
     return steps, outputs
+
+
+# -----------------------------------------------------------------------------
+# Command line
+# -----------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m sidelatch.characterize.cells",
+                                     description="Print the library cells that have timing views.")
+    parser.parse_args(argv)
+    try:
+        names = timed_cells()
+    except (CellsError, DescriptionError) as error:
+        text = error.args[0] if isinstance(error, DescriptionError) else error
+        print(f"sidelatch.characterize.cells: error: {text}", file=sys.stderr)
+        return 1
+    print(" ".join(names))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

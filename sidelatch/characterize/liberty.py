@@ -12,7 +12,7 @@ from pathlib import Path
 from liberty.types import Attribute, EscapedString, Group
 
 from sidelatch import corners, files
-from sidelatch.cells import CellsError, library_cells
+from sidelatch.cells import CellsError
 from sidelatch.characterize import cells, grid
 
 ROOT      = Path(__file__).resolve().parent.parent.parent
@@ -621,7 +621,10 @@ def cell_group(description, tables, area):
 
 def library_text(corner, results, lefs, names=None):
     """Whole Liberty text of the library cells at one corner."""
-    names = library_cells() if names is None else list(names)
+    try:
+        names = cells.timed_cells() if names is None else list(names)
+    except cells.DescriptionError as error:
+        raise LibertyError(error.args[0]) from None
     descriptions = []
     for name in names:
         try:

@@ -12,7 +12,7 @@ from liberty.parser import LibertyParserError, parse_liberty
 
 from sidelatch import files
 from sidelatch.cdl import CdlError, plan_ports
-from sidelatch.cells import CellsError, library_cells
+from sidelatch.cells import CellsError
 from sidelatch.characterize import cells, grid
 from sidelatch.characterize.liberty import shown
 
@@ -354,7 +354,10 @@ def models(liberty, names=None):
     except (LibertyParserError, ValueError) as error:
         raise VerilogError(f"{path}: not Liberty ({error})") from None
 
-    names = library_cells() if names is None else list(names)
+    try:
+        names = cells.timed_cells() if names is None else list(names)
+    except cells.DescriptionError as error:
+        raise VerilogError(error.args[0]) from None
     found = {}
     for name in names:
         try:

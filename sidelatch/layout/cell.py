@@ -145,9 +145,9 @@ class Cell:
         items alternate contacts and gates, starting and ending on a contact.
         A contact is (x, net), with net None for a shared diffusion without
         contact, or (x, net, limit) to keep its contacts on the far side of
-        y = limit from the mid band; a gate is (x, net, width). Diffusion reaches past each gate
-        to the far edge of its contacts, and past the end contacts by the
-        contact enclosure.
+        y = limit from the mid band; a gate is (x, net, width) or (x, net, width, length)
+        for a longer channel. Diffusion reaches past each gate to the far edge of its
+        contacts, and past the end contacts by the contact enclosure.
         """
         if row not in ("n", "p"):
             raise PlanError(f"{self.name}: row {row!r} is neither n nor p")
@@ -162,33 +162,48 @@ class Cell:
             raise PlanError(f"{self.name}: a row chain must end on contacts")
         low, high = (rules.NFET_MIN_W, rules.NFET_MAX_W) if row == "n" else (rules.PFET_MIN_W, rules.PFET_MAX_W)
         half_contact = rules.CONTACT / 2
-        half_gate = rules.GATE_LENGTH / 2
-        least_gap = half_contact + rules.LICON_TO_GATE + half_gate
 
         spans = []
         for index, gate in enumerate(gates):
-            if len(gate) != 3:
-                raise PlanError(f"{self.name}: gate entry {gate!r} is not (x, net, width)")
-            x_gate, net, width = gate
+            if len(gate) not in (3, 4):
+                raise PlanError(f"{self.name}: gate entry {gate!r} is not (x, net, width) or (x, net, width, length)")
+            x_gate, net, width = gate[:3]
+            length = gate[3] if len(gate) == 4 else rules.GATE_LENGTH
             if not (low - 1e-9 <= width <= high + 1e-9):
                 raise PlanError(f"{self.name}: {row} finger of {width} um on {net} is outside {low} to {high} um")
-            x_left, x_right = contacts[index][0], contacts[index + 1][0]
-            for x_contact in (x_left, x_right):
-                if abs(x_gate - x_contact) < least_gap - 1e-9:
+            if not (rules.GATE_LENGTH - 1e-9 <= length <= rules.LONG_GATE_MAX + 1e-9):
+                raise PlanError(f"{self.name}: gate length of {length} um on {net} is outside "
+                                f"{rules.GATE_LENGTH} to {rules.LONG_GATE_MAX} um")
+            half_gate = length / 2
+            least_gap = half_contact + rules.LICON_TO_GATE + half_gate
+            (x_left, left_net), (x_right, right_net) = contacts[index][:2], contacts[index + 1][:2]
+            for x_contact, contact_net in ((x_left, left_net), (x_right, right_net)):
+                if contact_net is not None and abs(x_gate - x_contact) < least_gap - 1e-9:
                     raise PlanError(f"{self.name}: contact at x = {x_contact} is too close to the gate at x = {x_gate}")
             if not x_left < x_gate < x_right:
                 raise PlanError(f"{self.name}: gate at x = {x_gate} is not between its contacts")
+            if right_net is None:
+                x_next, length_next = gates[index + 1][0], (gates[index + 1][3] if len(gates[index + 1]) == 4
+                                                            else rules.GATE_LENGTH)
+                if x_next - length_next / 2 - (x_gate + half_gate) < rules.POLY_SPACE - 1e-9:
+                    raise PlanError(f"{self.name}: gates at x = {x_gate} and {x_next} on a shared diffusion "
+                                    f"are closer than the poly spacing")
             if row == "n":
                 y1, y2 = self.n_bottom, self.n_bottom + width
             else:
                 y1, y2 = self.p_top - width, self.p_top
-            left = x_left - half_contact - (rules.DIFF_ENC if index == 0 else 0)
-            right = x_right + half_contact + (rules.DIFF_ENC if index == len(gates) - 1 else 0)
-            if min(x_gate - left, right - x_gate) - half_gate < rules.DIFF_PAST_GATE - 1e-9:
+            # a shared diffusion without contact runs on to the next gate
+            left = x_left if left_net is None else x_left - half_contact - (rules.DIFF_ENC if index == 0 else 0)
+            right = x_right if right_net is None else x_right + half_contact + (
+                rules.DIFF_ENC if index == len(gates) - 1 else 0)
+            # only the two ends of the chain are diffusion edges
+            ends = [x_gate - left] if index == 0 else []
+            ends += [right - x_gate] if index == len(gates) - 1 else []
+            if ends and min(ends) - half_gate < rules.DIFF_PAST_GATE - 1e-9:
                 raise PlanError(f"{self.name}: diffusion ends too close to the gate at x = {x_gate}")
             self.rect(row + "diff", left, y1, right, y2)
             spans.append((y1, y2))
-            self.devices.append({"row": row, "x": x_gate, "gate": net, "w": width,
+            self.devices.append({"row": row, "x": x_gate, "gate": net, "w": width, "l": length,
                                  "source": contacts[index][1], "drain": contacts[index + 1][1]})
 
         for index, contact in enumerate(contacts):
@@ -226,9 +241,52 @@ class Cell:
         self.rect("li", x - size / 2, li_bottom, x + size / 2, li_top)
         self.strips[(row, round(x, 3))] = (start, start + stack)
 
-    def gate(self, x, y1, y2):
-        """Poly gate strip of the drawn length centred on x."""
+    def join(self, x):
+        """li1 from the n contacts to the p contacts of one column."""
+        self.li((x, self.strip("n", x)[0] + rules.CONTACT / 2), (x, self.strip("p", x)[1] - rules.CONTACT / 2))
+
+    def drop(self, x, y_from, track):
+        """li1 spine at x from y_from to a met1 track, and the via onto the track."""
+        if abs(y_from - track) > 1e-9:
+            self.li((x, y_from), (x, track))
+        self.mcon(x, track)
+
+    def track(self, y, x1, x2):
+        """met1 run along a track between two vias."""
+        self.m1((x1, y), (x2, y))
+
+    def crossed_gates(self, x_left, x_right, rising, low, high, cross):
+        """Split gates of two columns whose nets cross in poly at y = cross.
+
+        The n stubs take their poly contacts at y = low and the p stubs at
+        y = high. rising joins the n stub of the left gate to the p stub of the
+        right gate; otherwise the p stub of the left gate falls to the n stub
+        of the right gate. Returns the poly contact of the crossing net and
+        those of the other net.
+        """
         half = rules.GATE_LENGTH / 2
+        pad_half = rules.CONTACT / 2 + rules.POLY_ENC_END
+        if low + pad_half + rules.POLY_SPACE > cross - half + 1e-9:
+            raise PlanError(f"{self.name}: poly crossing at y = {cross} is too near the n contacts at y = {low}")
+        if cross + half + rules.POLY_SPACE > high - pad_half + 1e-9:
+            raise PlanError(f"{self.name}: poly crossing at y = {cross} is too near the p contacts at y = {high}")
+        if x_right - x_left < 2 * (rules.CONTACT / 2 + rules.POLY_ENC) + rules.POLY_SPACE - 1e-9:
+            raise PlanError(f"{self.name}: split gates at x = {x_left} and {x_right} are too close to cross")
+        bottom, top = self.n_gate_bottom(), self.p_gate_top()
+        falling_x, rising_x = (x_right, x_left) if rising else (x_left, x_right)
+        self.gate(rising_x, bottom, cross + half)
+        self.gate(falling_x, cross - half, top)
+        self.rect("poly", x_left - half, cross - half, x_right + half, cross + half)
+        self.gate(falling_x, bottom, low + pad_half)
+        self.gate(rising_x, high - pad_half, top)
+        self.poly_contact(falling_x, high)
+        self.poly_contact(rising_x, high)
+        self.poly_contact(falling_x, low)
+        return (falling_x, high), [(rising_x, high), (falling_x, low)]
+
+    def gate(self, x, y1, y2, length=rules.GATE_LENGTH):
+        """Poly gate strip of the given length centred on x."""
+        half = length / 2
         self.rect("poly", x - half, y1, x + half, y2)
 
     def n_gate_bottom(self):

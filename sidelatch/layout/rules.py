@@ -11,6 +11,7 @@ GRID            = 0.005     # manufacturing grid, and one unit of a .mag at mags
 # -----------------------------------------------------------------------------
 
 GATE_LENGTH     = 0.15      # poly.1a, L of nfet_01v8 and pfet_01v8
+LONG_GATE_MAX   = 1.00      # longest channel of a delay element
 NFET_MIN_W      = 0.42
 NFET_MAX_W      = 0.74      # finger limit of the hs template
 PFET_MIN_W      = 0.42
@@ -40,6 +41,8 @@ M1_ENC_END      = 0.06      # m1.5, two opposite sides
 LI_WIDTH        = 0.17      # li.1
 M1_WIDTH        = 0.14      # m1.1
 M1_SPACE        = 0.14      # m1.2
+POLY_SPACE      = 0.21      # poly.2
+DIFF_SPACE      = 0.27      # difftap.3
 
 
 def units(value_um):

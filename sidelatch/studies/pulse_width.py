@@ -58,6 +58,8 @@ def check_bracket(low, high, resolution):
             raise BracketError(f"{number} is not a whole number of picoseconds")
     if resolution < 1:
         raise BracketError(f"resolution {resolution} is below one picosecond")
+    if low == high:
+        raise BracketError(f"bracket {low} to {high} is empty")
 
 
 def bisection_steps(low, high, resolution):
@@ -70,13 +72,13 @@ def bisection_steps(low, high, resolution):
     return steps
 
 
-def bisect(stores, low, high, resolution):
+def bisect(stores, low, high, resolution, outcomes=("store the new value", "lose the new value")):
     """Return (lost, kept), the widest width that loses and the narrowest that stores."""
     check_bracket(low, high, resolution)
     low_stores, high_stores = bool(stores(low)), bool(stores(high))
     if low_stores == high_stores:
-        state = "store" if low_stores else "lose"
-        raise BracketError(f"both bracket ends {low} and {high} {state} the new value")
+        state = outcomes[0] if low_stores else outcomes[1]
+        raise BracketError(f"both bracket ends {low} and {high} {state}")
     lost, kept = (high, low) if low_stores else (low, high)
     while abs(kept - lost) > resolution:
         middle = (lost + kept) // 2

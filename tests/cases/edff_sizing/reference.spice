@@ -1,0 +1,5 @@
+* stand-in of a Magic extraction of the hs flip-flop, ports over two lines
+.subckt sky130_fd_sc_hs__dfxtp_1 CLK D VGND VNB
++ VPB VPWR Q
+X0 Q D VGND VNB sky130_fd_pr__nfet_01v8_lvt ad=0.1 pd=1 as=0.1 ps=1 w=0.42 l=0.15
+.ends

@@ -8,10 +8,13 @@ Every cell starts as an xschem schematic on sky130_fd_pr__nfet_01v8 and sky130_f
 
 The cells drawn so far are listed in the table below. The library cell list is [library] cells of signoff/sidelatch.toml, which the Makefile and the tests read. The other cells of the first release stand in signoff/pending.
 
+Timing views (Liberty, Verilog and the balance bench) are built for the library cells that have a characterisation description in sidelatch/characterize/cells.py, which `python3 -m sidelatch.characterize.cells` prints. si_edff_1 has none yet, so its liberty, logic and arcs items stand in signoff/pending, and a test fails if a library cell without a description has no such rows.
+
 | Cell | Function | Sites | Views |
 |---|---|---|---|
 | si_clkbuf_4 | Clock buffer, two inverter stages, drive 4 | 7 | schematic, layout, CDL, LEF, Liberty, Verilog |
 | si_dlxtp_1 | Positive transmission-gate latch with a local GATE buffer | 12 | schematic, layout, CDL, LEF, Liberty, Verilog |
+| si_edff_1 | Rising-edge flip-flop with a pulsed shadow latch and an error output ERR | 48 | schematic, layout, CDL, LEF |
 
 ## 2. Commands
 
@@ -27,7 +30,7 @@ On a fresh machine these two commands do all the set-up. `make` first creates th
 
 The characteriser starts each setup, hold and width search from the value in the committed Liberty of lib/ (section 5), so a rebuild from an unchanged netlist gives the committed tables again.
 
-`make update` copies the views built under build/ over the committed ones. `make study-clock-buffer` runs the clock buffer effort study and rewrites doc/studies/clock_buffer_effort.rst, `make study-pulse-width` runs the pulse-width study of si_dlxtp_1 and rewrites doc/studies/pulse_width.rst, and `make study-constraint-interpolation` runs the constraint midpoint study and rewrites doc/studies/constraint_interpolation.rst.
+`make update` copies the views built under build/ over the committed ones. `make study-clock-buffer` runs the clock buffer effort study and rewrites doc/studies/clock_buffer_effort.rst, `make study-pulse-width` runs the pulse-width study of si_dlxtp_1 and rewrites doc/studies/pulse_width.rst, `make study-constraint-interpolation` runs the constraint midpoint study and rewrites doc/studies/constraint_interpolation.rst, and `make study-edff-sizing` runs the sizing study of si_edff_1 against sky130_fd_sc_hs__dfxtp_1 at tt, ss and ff and rewrites doc/studies/edff_sizing.rst.
 
 ## 3. Tools
 
@@ -76,6 +79,10 @@ Setup is the D-to-GATE offset at which the D-to-Q delay has grown 5% over its lo
 Each value that a search tries runs in a transient of its own, from time zero, so its outcome does not depend on the other searches. Where the committed Liberty holds a table on the same axes, the characteriser confirms each committed setup, hold and width in two transients (the cell passes at the committed value and fails 1 ps short of it), which are the transients that found it, and searches again, from the committed value, only where the confirmation fails. `make study-constraint-interpolation` simulates every constraint at the midpoint of each cell edge and at each cell centre of its table, at both corners, and writes doc/studies/constraint_interpolation.rst. It runs outside CI, because its searches have no committed value to start from.
 
 ## 6. Layout
+
+A cell plan in layout/plans/ lists the transistor columns of the n and p rows, and the layout generator draws the diffusions, contacts, gates and routes from it. The larger plans place their columns with sidelatch/layout/columns.py at the least legal distance or at a stated one, join split gates whose nets cross in poly over the contact between them, and route on li1 spines and on met1 tracks at the router's met1 pitch of 0.37 um. Signal pins are on li1, each with a spot where the router can land an mcon and its met1.
+
+The folders of the project are listed in the table below.
 
 | Path | Content |
 |---|---|
