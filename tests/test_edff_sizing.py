@@ -592,8 +592,13 @@ def test_report_says_plainly_what_did_not_exist():
 
 
 def test_report_compares_a_drawn_area():
-    text = study.report(outcome(area=70.3296), "0123abc")
+    drawn = outcome(area=70.3296)
+    drawn["schematic"] = study.schematic_bench(CASES / "si_edff_1_draft.cdl")
+    drawn["reference"] = study.reference_bench(CASES / "reference.spice")
+    text = study.report(drawn, "0123abc")
     assert re.search(r"70\.33\s+27\.17\s+2\.59\s+misses", text)
+    assert re.search(r"si_edff_1\s+56\s+44\.0\s+1\.27", text)
+    assert re.search(r"sky130_fd_sc_hs__dfxtp_1\s+1\s+17\.0\s+0\.06", text)
 
 
 # -----------------------------------------------------------------------------
@@ -649,3 +654,34 @@ def test_garbled_or_empty_wiring_fails(tmp_path, text, message):
 def test_missing_extracted_netlist_fails(tmp_path):
     with pytest.raises(StudyError, match="extracted netlist not found"):
         study.wiring(tmp_path / "nokit.spice")
+
+
+def test_chain_figures_of_the_plan():
+    gates, chains, gaps = study.chain_figures()
+    devices = [line for line in study.SCHEMATIC.read_text().splitlines() if line.startswith("M")]
+    assert 2 * gates == len(devices)
+    assert gaps == pytest.approx((chains - 1) * 0.52)
+
+
+def test_chain_figures_of_a_plan_without_columns_fail():
+    with pytest.raises(StudyError, match="no columns"):
+        study.chain_figures(CASES / "no_blocks_plan.py")
+
+
+def test_transistors_count_the_model_instances():
+    bench = study.schematic_bench(CASES / "si_edff_1_draft.cdl")
+    assert study.transistors(bench) == 56
+
+
+def test_bench_without_transistors_fails():
+    bench = study.Bench("schematic", study.CELL, CASES / "nokit.cdl", (".subckt si_edff_1 A", ".ends"),
+                        PORTS, "0" * 12, True)
+    with pytest.raises(StudyError, match="no transistor in si_edff_1"):
+        study.transistors(bench)
+
+
+def test_transistors_of_a_missing_included_netlist_fail(tmp_path):
+    bench = study.Bench("reference", study.REFERENCE, tmp_path / "nokit.spice",
+                        (f".include {tmp_path / 'nokit.spice'}",), PORTS, "1" * 12, False)
+    with pytest.raises(StudyError, match="netlist of sky130_fd_sc_hs__dfxtp_1 not found"):
+        study.transistors(bench)

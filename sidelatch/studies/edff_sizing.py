@@ -277,6 +277,49 @@ def site_rows(area, plan=PLAN):
     return rows
 
 
+def transistors(bench):
+    """Transistors of a bench netlist, its included file read: instances of the kit's MOS models."""
+    lines = []
+    for line in bench.lines:
+        if line.lower().startswith(".include "):
+            included = Path(line.split(None, 1)[1])
+            if not included.is_file():
+                raise StudyError(f"{included}: netlist of {bench.cell} not found")
+            lines += included.read_text().splitlines()
+        else:
+            lines.append(line)
+    count = sum(1 for line in lines
+                if line[:1].upper() in ("X", "M") and re.search(r"\bsky130_fd_pr__[np]fet_\w+", line))
+    if count == 0:
+        raise StudyError(f"{bench.source}: no transistor in {bench.cell}")
+    return count
+
+
+def chain_figures(plan=PLAN):
+    """Gate columns, diffusion chains and the width that the gaps between chains take (um)."""
+    try:
+        placed = load_plan(plan).columns()
+    except (PlanError, AttributeError) as error:
+        raise StudyError(f"{plan}: no columns ({error})") from None
+    entries = placed.entries
+    starts = [index for index, entry in enumerate(entries) if entry["kind"] == "contact" and entry["start"]]
+    gaps = sum(entries[index]["x"] - entries[index - 1]["x"] for index in starts[1:])
+    return len(placed.gates()), len(starts), round(gaps, 3)
+
+
+def density_rows(outcome):
+    """Transistors, sites and transistors per site of each cell."""
+    rows = []
+    for bench, area in ((outcome["schematic"], outcome["areas"]["edff"]),
+                        (outcome["reference"], outcome["areas"]["reference"])):
+        if bench is None or area is None:
+            continue
+        sites = area / (SITE_WIDTH * ROW_HEIGHT)
+        count = transistors(bench)
+        rows.append([bench.cell, str(count), f"{sites:.1f}", f"{count / sites:.2f}"])
+    return rows
+
+
 def wiring(path=EXTRACTED, count=WIRED_NETS):
     """The signal nets with the most wiring capacitance in an extracted netlist, largest first (fF)."""
     path = Path(path)
@@ -991,6 +1034,7 @@ TARGET_HEADER = ["corner", "edge", f"{CELL} (ps)", f"{REFERENCE} (ps)", "ratio",
 AREA_HEADER   = [f"{CELL} (um2)", f"{REFERENCE} (um2)", "ratio", f"{AREA_TARGET:g} times target"]
 EXTRACTED_HEADER = [f"quantity at {corners.TYPICAL}", "schematic (ps)", "extracted (ps)"]
 SITE_HEADER   = ["block", "width (um)", "sites", "transistors"]
+DENSITY_HEADER = ["cell", "transistors", "sites", "transistors per site"]
 WIRING_HEADER = ["net", "wiring capacitance (fF)"]
 
 
@@ -1107,10 +1151,16 @@ def report(outcome, commit):
             "platform.")
         lines += table(AREA_HEADER, [area])
     if outcome["areas"]["edff"] is not None:
+        gates, chains, gaps = chain_figures()
         lines += paragraph(
-            f"The blocks of the cell plan and their widths are listed below. A block runs from the middle "
-            "of the diffusion gap before it to the middle of the gap after it, so each gap is split "
-            "between its neighbours, and the first and last blocks take the cell edges.")
+            "The transistors of each cell and the transistors that each site holds are listed below.")
+        lines += table(DENSITY_HEADER, density_rows(outcome))
+        lines += paragraph(
+            f"The plan of {CELL} places {gates} gate columns, each an n and a p transistor, on {chains} "
+            f"diffusion chains, and the {chains - 1} gaps between chains take {gaps:.2f} um "
+            f"({gaps / SITE_WIDTH:.1f} sites). The blocks of the plan and their widths are listed below. A "
+            "block runs from the middle of the diffusion gap before it to the middle of the gap after it, so "
+            "each gap is split between its neighbours, and the first and last blocks take the cell edges.")
         lines += table(SITE_HEADER, site_rows(outcome["areas"]["edff"]))
 
     lines += section(7, "Extracted against Schematic")
