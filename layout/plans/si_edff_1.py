@@ -17,6 +17,8 @@ SUPPLY  = 0.24          # gate beside a supply contact
 LONG    = 0.30          # channel length of the delay chain
 STACK   = 0.42          # gates on a shared diffusion, one with a poly contact
 
+# met1 tracks at the router's pitch: t0 db and m, t1 cn and p, t2 sb, t3 s, d1, d3 and sc,
+# t4 cp and x, t5 h, t6 pb
 TRACKS  = [0.555, 0.925, 1.295, 1.665, 2.035, 2.405, 2.775]
 LOW     = 1.08          # poly contacts on n stubs
 HIGH    = 2.035         # poly contacts on p stubs

@@ -14,7 +14,7 @@ Timing views (Liberty, Verilog and the balance bench) are built for the library 
 |---|---|---|---|
 | si_clkbuf_4 | Clock buffer, two inverter stages, drive 4 | 7 | schematic, layout, CDL, LEF, Liberty, Verilog |
 | si_dlxtp_1 | Positive transmission-gate latch with a local GATE buffer | 12 | schematic, layout, CDL, LEF, Liberty, Verilog |
-| si_edff_1 | Rising-edge flip-flop with a pulsed shadow latch and an error output ERR | 48 | schematic, layout, CDL, LEF |
+| si_edff_1 | Rising-edge flip-flop with a pulsed shadow latch and an error output ERR | 46 | schematic, layout, CDL, LEF |
 
 ## 2. Commands
 
