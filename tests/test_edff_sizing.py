@@ -316,7 +316,7 @@ def pairs_of(commands, source, supply):
 
 
 class StandIn:
-    """Printed values of an ideal flip-flop with limits set by hand (ps); edit and drop
+    """Printed values of an ideal flip-flop whose limits are fixed numbers (ps); edit and drop
     change the tagged lines that it prints."""
 
     def __init__(self, **limits):
@@ -685,3 +685,17 @@ def test_transistors_of_a_missing_included_netlist_fail(tmp_path):
                         (f".include {tmp_path / 'nokit.spice'}",), PORTS, "1" * 12, False)
     with pytest.raises(StudyError, match="netlist of sky130_fd_sc_hs__dfxtp_1 not found"):
         study.transistors(bench)
+
+
+class Labelled:
+    label = "steady 0"
+
+
+@pytest.mark.parametrize("opened, closed", [(300.0, 200.0), (250.0, 250.0), (0.0, 250.0)])
+def test_pulse_that_closes_before_it_opens_fails(opened, closed):
+    with pytest.raises(SimulationError, match=f"pulse opens at {opened:g} ps and closes at {closed:g} ps"):
+        study.pulse_of({"p_open": opened, "p_close": closed}, Labelled())
+
+
+def test_pulse_that_opens_before_it_closes_is_kept():
+    assert study.pulse_of({"p_open": 195.2, "p_close": 404.5}, Labelled()) == (195.2, 404.5)

@@ -486,3 +486,27 @@ def test_join_reaches_both_contact_stacks(cell):
 def test_join_of_a_column_without_contacts_fails(cell):
     with pytest.raises(KeyError):
         cell.join(0.72)
+
+
+def narrowing_chain(space, first=0.64, second=0.42):
+    """Two gates on one diffusion, the contact between them space from the first."""
+    gate = 1.24
+    contact = round(gate + space, 3)
+    return [(1.0, "VGND"), (gate, "A", first), (contact, "Y"), (round(contact + 0.24, 3), "B", second),
+            (round(contact + 0.48, 3), "VGND")]
+
+
+def test_diffusion_narrowing_past_a_contact_keeps_the_extension(cell):
+    cell.row("n", narrowing_chain(0.24))
+    assert len(cell.devices) == 2
+
+
+def test_diffusion_narrowing_too_close_to_the_wider_gate_is_refused(cell):
+    with pytest.raises(PlanError, match="diffusion ends too close to the gate at x = 1.24"):
+        cell.row("n", narrowing_chain(0.235))
+
+
+@pytest.mark.parametrize("first, second", [(0.42, 0.42), (0.42, 0.64)])
+def test_diffusion_that_stays_as_wide_past_a_contact_needs_no_extension(cell, first, second):
+    cell.row("n", narrowing_chain(0.215, first, second))
+    assert len(cell.devices) == 2

@@ -404,3 +404,9 @@ def test_section_and_banner_are_ruled():
     banner = report.banner("pulse_width.rst", "least widths")
     assert banner[0] == banner[2] == ".. " + "=" * 77
     assert banner[1] == ".. pulse_width.rst    least widths"
+
+
+@pytest.mark.parametrize("low, high", [(100, 100), (16, 16)])
+def test_empty_bracket_is_refused(low, high):
+    with pytest.raises(BracketError, match=f"bracket {low} to {high} is empty"):
+        study.bisect(lambda width: width > 50, low, high, 1)

@@ -196,9 +196,12 @@ class Cell:
             left = x_left if left_net is None else x_left - half_contact - (rules.DIFF_ENC if index == 0 else 0)
             right = x_right if right_net is None else x_right + half_contact + (
                 rules.DIFF_ENC if index == len(gates) - 1 else 0)
-            # only the two ends of the chain are diffusion edges
-            ends = [x_gate - left] if index == 0 else []
-            ends += [right - x_gate] if index == len(gates) - 1 else []
+            # The diffusion ends past a contact at the ends of the chain, and where the next gate
+            # beyond the contact is narrower than this one.
+            ends = [x_gate - left] if left_net is not None and (
+                index == 0 or gates[index - 1][2] < width - 1e-9) else []
+            ends += [right - x_gate] if right_net is not None and (
+                index == len(gates) - 1 or gates[index + 1][2] < width - 1e-9) else []
             if ends and min(ends) - half_gate < rules.DIFF_PAST_GATE - 1e-9:
                 raise PlanError(f"{self.name}: diffusion ends too close to the gate at x = {x_gate}")
             self.rect(row + "diff", left, y1, right, y2)

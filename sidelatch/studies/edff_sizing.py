@@ -1156,9 +1156,9 @@ def report(outcome, commit):
             "The transistors of each cell and the transistors that each site holds are listed below.")
         lines += table(DENSITY_HEADER, density_rows(outcome))
         lines += paragraph(
-            f"The plan of {CELL} places {gates} gate columns, each an n and a p transistor, on {chains} "
+            f"The cell plan {netlist_name(PLAN)} places {gates} gate columns, each an n and a p transistor, on {chains} "
             f"diffusion chains, and the {chains - 1} gaps between chains take {gaps:.2f} um "
-            f"({gaps / SITE_WIDTH:.1f} sites). The blocks of the plan and their widths are listed below. A "
+            f"({gaps / SITE_WIDTH:.1f} sites). The blocks of the cell plan and their widths are listed below. A "
             "block runs from the middle of the diffusion gap before it to the middle of the gap after it, so "
             "each gap is split between its neighbours, and the first and last blocks take the cell edges.")
         lines += table(SITE_HEADER, site_rows(outcome["areas"]["edff"]))
