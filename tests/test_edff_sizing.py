@@ -699,3 +699,11 @@ def test_pulse_that_closes_before_it_opens_fails(opened, closed):
 
 def test_pulse_that_opens_before_it_closes_is_kept():
     assert study.pulse_of({"p_open": 195.2, "p_close": 404.5}, Labelled()) == (195.2, 404.5)
+
+
+def test_element_digest_ignores_the_order_and_numbering_of_elements():
+    first = ".subckt c A B\nX0 A B VGND VNB nfet w=0.42\nC0 A VGND 0.1f\nC1 B VGND 0.2f\n.ends\n"
+    second = ".subckt c A B\nX7 A B VGND VNB nfet w=0.42\nC0 B VGND 0.2f\nC1 A VGND 0.1f\n.ends\n"
+    changed = second.replace("0.2f", "0.3f")
+    assert study.element_digest(first) == study.element_digest(second)
+    assert study.element_digest(changed) != study.element_digest(second)

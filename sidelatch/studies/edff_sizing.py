@@ -204,6 +204,12 @@ def digest_of(text):
     return hashlib.sha256(text.encode()).hexdigest()[:12]
 
 
+def element_digest(text):
+    """Digest of a netlist whose elements Magic may write in another order and numbering."""
+    lines = [" ".join(line.split()[1:]) if line[:1] in ("C", "X") else line for line in text.splitlines()]
+    return digest_of("\n".join(sorted(lines)))
+
+
 def subckt_ports(text, cell, source):
     """Ports of the .subckt of cell in a SPICE file, with continuation lines joined."""
     joined = re.sub(r"\n\+", " ", text)
@@ -238,7 +244,7 @@ def reference_bench(path):
     path = Path(path)
     text = path.read_text()
     ports = subckt_ports(text, REFERENCE, path)
-    return Bench("reference", REFERENCE, path, (f".include {path.resolve()}",), ports, digest_of(text), False)
+    return Bench("reference", REFERENCE, path, (f".include {path.resolve()}",), ports, element_digest(text), False)
 
 
 def hs_reference():
