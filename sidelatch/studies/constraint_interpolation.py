@@ -2,7 +2,6 @@
 # constraint_interpolation.py    simulated constraints between Liberty grid points
 # =============================================================================
 
-import argparse
 import hashlib
 import itertools
 import json
@@ -23,7 +22,7 @@ from sidelatch.characterize import cells, constraint, grid, search, verilog
 from sidelatch.characterize.constraint import text
 from sidelatch.characterize.session import CharacterizationError
 from sidelatch.characterize.verilog import VerilogError, table_value
-from sidelatch.studies.report import banner, commit_name, paragraph, section, table, write_report
+from sidelatch.studies.report import Parser, banner, commit_name, paragraph, section, table, write_report
 
 STUDY       = "constraint_interpolation"
 COMMAND     = "python3 -m sidelatch.studies.constraint_interpolation"
@@ -739,12 +738,6 @@ def report(outcome, commit):
         lines += table(POINT_HEADER, point_rows(outcome["comparisons"][name]))
         number_of += 1
     return "\n".join(lines)
-
-
-class Parser(argparse.ArgumentParser):
-    def error(self, message):
-        self.print_usage(sys.stderr)
-        self.exit(1, f"{self.prog}: error: {message}\n")
 
 
 def main(arguments=None):

@@ -2,7 +2,6 @@
 # edff_sizing.py    si_edff_1 window, delays and widths against dfxtp_1
 # =============================================================================
 
-import argparse
 import hashlib
 import importlib
 import json
@@ -20,7 +19,7 @@ from sidelatch.layout.__main__ import load_plan
 from sidelatch.layout.cell import PlanError
 from sidelatch.studies import pulse_width
 from sidelatch.studies.pulse_width import BracketError, UndecidedError, rail, transistor_lines
-from sidelatch.studies.report import banner, commit_name, paragraph, section, table, write_report
+from sidelatch.studies.report import Parser, banner, commit_name, paragraph, section, table, write_report
 
 STUDY       = "edff_sizing"
 COMMAND     = "python3 -m sidelatch.studies.edff_sizing"
@@ -1184,12 +1183,6 @@ def report(outcome, commit):
             "counted on both of its nets, are listed below.")
         lines += table(WIRING_HEADER, [[net, f"{value:.2f}"] for net, value in wiring()])
     return "\n".join(lines)
-
-
-class Parser(argparse.ArgumentParser):
-    def error(self, message):
-        self.print_usage(sys.stderr)
-        self.exit(1, f"{self.prog}: error: {message}\n")
 
 
 def main(arguments=None):

@@ -2,8 +2,10 @@
 # report.py    revision name and reStructuredText parts of the studies
 # =============================================================================
 
+import argparse
 import re
 import subprocess
+import sys
 import textwrap
 from pathlib import Path
 
@@ -14,6 +16,14 @@ RULE  = "=" * 77
 WIDTH = 88
 
 UNIT_SPACE = re.compile(r"(?<=\d) (?=[A-Za-z%])")
+
+
+class Parser(argparse.ArgumentParser):
+    """Command-line parser of a study that exits with one error line."""
+
+    def error(self, message):
+        self.print_usage(sys.stderr)
+        self.exit(1, f"{self.prog}: error: {message}\n")
 
 
 def commit_name(root=ROOT):
