@@ -147,7 +147,9 @@ signoff/pending that keep it open.
        typical Liberty.
      - signoff's spec check runs the bench at tt_025C_1v80 on si_clkbuf_4
        (A to X) and si_dlxtp_1 (D to Q and GATE to Q), and the row
-       rise_fall_balance passes.
+       rise_fall_balance passes. CLK to Q of the drawn si_edff_1 already
+       misses the rule at tt at 70 fF and 150 fF; pending as
+       release:cell:si_edff_1.
    * - R10
      - In an ngspice control loop a failed measure keeps the old value of its
        vector and ngspice still exits 0, so a bisection steps past the point

@@ -183,6 +183,7 @@ def test_skew_and_ratios_in_both_orders():
 
 def test_targets_just_inside_and_past_each_limit():
     assert study.skew_meets(0.10) and not study.skew_meets(0.1001)
+    assert (study.skew_verdict(0.10), study.skew_verdict(0.1001)) == ("meets at 5 fF", "misses")
     assert study.excursion_meets(0.0999) and not study.excursion_meets(0.10)
     assert study.delay_meets(1.1) and not study.delay_meets(1.1001)
     assert study.area_meets(54.3456, 27.1728) and not study.area_meets(54.35, 27.1728)
@@ -580,6 +581,9 @@ def test_command_writes_the_report(monkeypatch, capsys, tmp_path):
             "meets", "(200", "to", "300", "ps)"] in rows
     assert ["tt_025C_1v80", "low", "141", "229", "229", "shadow", "latch", "95"] in rows
     assert ["tt_025C_1v80", "larger", "edge", "270.0", "250.0", "1.08", "meets"] in rows
+    assert ["tt_025C_1v80", "si_edff_1", "270.0", "263.0", "2.6%", "meets", "at", "5", "fF"] in rows
+    assert re.search(r"misses the 10% balance rule at tt_025C_1v80 at the\s+heavier loads of its delay "
+                     r"tables,\s+70 fF and 150 fF\.", text)
     assert ["D-side", "close,", "D", "rise", "361", "370"] in rows
     assert ["not", "drawn", "yet", "27.17", "54.35", "um2", "or", "less"] in rows
 

@@ -876,6 +876,11 @@ def skew_meets(value):
     return value <= SKEW_LIMIT
 
 
+def skew_verdict(value):
+    """The skew is taken at LOAD alone, so a skew within the rule meets it at that load only."""
+    return f"meets at {LOAD:g} fF" if skew_meets(value) else "misses"
+
+
 def excursion_meets(share_of_supply):
     return share_of_supply < RAIL_SHARE
 
@@ -948,7 +953,7 @@ def delay_rows(outcome):
             value = skew(delays["rise"], delays["fall"])
             cell = CELL if name == "schematic" else REFERENCE
             rows.append([corner.name, cell, ps(delays["rise"]), ps(delays["fall"]), share(value),
-                         verdict(skew_meets(value))])
+                         skew_verdict(value)])
     return rows
 
 
@@ -1108,8 +1113,14 @@ def report(outcome, commit):
     lines += section(3, "Clock to Q")
     lines += paragraph(
         f"CLK to Q is measured for both Q edges with D settled {LONG_OFFSET / 1000:g} ns before the edge. "
-        f"The skew is the difference of the two over their mean, held against the {SKEW_LIMIT:.0%} balance "
-        "rule.")
+        f"The skew is the difference of the two over their mean, taken with {LOAD:g} fF on Q and held "
+        f"against the {SKEW_LIMIT:.0%} balance rule. The rule is set at every load of the delay tables, so "
+        f"a skew within it here meets the rule at {LOAD:g} fF only.")
+    lines += paragraph(
+        f"CLK to Q of the drawn {CELL} misses the {SKEW_LIMIT:.0%} balance rule at {corners.TYPICAL} at the "
+        "heavier loads of its delay tables, 70 fF and 150 fF. This was found by a measurement of the "
+        "extracted cell that is not part of this study's run, so no figure of it is given here; the "
+        f"balance bench will print the figures once {CELL} has delay tables.")
     lines += table(DELAY_HEADER, delay_rows(outcome))
 
     lines += section(4, "Setup and ERR in Legal Captures")
