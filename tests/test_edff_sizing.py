@@ -582,8 +582,11 @@ def test_command_writes_the_report(monkeypatch, capsys, tmp_path):
     assert ["tt_025C_1v80", "low", "141", "229", "229", "shadow", "latch", "95"] in rows
     assert ["tt_025C_1v80", "larger", "edge", "270.0", "250.0", "1.08", "meets"] in rows
     assert ["tt_025C_1v80", "si_edff_1", "270.0", "263.0", "2.6%", "meets", "at", "5", "fF"] in rows
-    assert re.search(r"misses the 10% balance rule at tt_025C_1v80 at the\s+heavier loads of its delay "
-                     r"tables,\s+70 fF and 150 fF\.", text)
+    words = " ".join(text.split())
+    assert ("taken with 5 fF on Q and held against the 10% balance rule. The rule is set at every load of the "
+            "delay tables, so a skew within it here meets the rule at 5 fF only.") in words
+    assert ("CLK to Q of the drawn si_edff_1 misses the 10% balance rule at tt_025C_1v80 at the heavier loads of "
+            "its delay tables, 70 fF and 150 fF.") in words
     assert ["D-side", "close,", "D", "rise", "361", "370"] in rows
     assert ["not", "drawn", "yet", "27.17", "54.35", "um2", "or", "less"] in rows
 
